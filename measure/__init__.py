@@ -1,0 +1,1 @@
+"""Measurements that turn kernbalance bench waveforms into figures."""
