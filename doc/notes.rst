@@ -1,0 +1,37 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix, or
+an attempt at a limit that is still missed. Figures name the run that made
+them.
+
+Testbenches and measurements
+----------------------------
+
+Imbalance read on a loop of ideal blocks
+   The first balance bench modulated both inputs by 5 % at 1 MHz and the
+   Signal input by 5 % at 2 MHz. On a loop made of ideal behavioural blocks
+   (a scratch run outside the project, which has no mismatch and no offset
+   but the DAC's half step), it read 0.3 to 1.2 % imbalance. Part of it was
+   real: the DAC leaves up to half a step (0.75 mV), which is 0.6 % of the
+   smallest detector amplitude. The rest came from the method. The loop
+   follows the Signal tone a little, and that 2 MHz ripple of the Reference
+   gain mixes with the common 1 MHz tone into the 1 MHz bin, as half the
+   Signal depth times the loop gain at 2 MHz. The Signal depth is now 1 %
+   and the common depth 10 %, which keeps this error near 0.1 %.
+
+Co-simulated logic runs once per ngspice process
+   After the first analysis of a run, ngspice's d_cosim instance loses its
+   Icarus simulation (``mismatched XSPICE/co-simulator input counts``) and
+   its outputs stop. A trim at 27 C followed by the loop at another
+   temperature therefore cannot share one process. The balance bench is a
+   script that runs the trim and each loop level as separate ngspice runs
+   of the same sample (same seed, same netlist), and hands the trimmed code
+   to the loop runs through code_load.
+
+Trend removal next to a large tone
+   The linear trend was first fitted alone. Over four cycles a tone
+   correlates with a straight line, so the fit took part of the large
+   Signal tone and put it into the small common one (a 10 % error in the
+   unit test with a 25:1 tone ratio). The line is now fitted together with
+   both tones and only the line is removed.
