@@ -35,3 +35,32 @@ Trend removal next to a large tone
    Signal tone and put it into the small common one (a 10 % error in the
    unit test with a 25:1 tone ratio). The line is now fitted together with
    both tones and only the line is removed.
+
+TIA
+---
+
+Operating point lost with the second feedback capacitor open
+   In the low range the node between the second Cf and its switch floated,
+   and the operating point failed at several corners (gmin and source
+   stepping both gave up; at some corners the input settled at -0.87 V).
+   A small transmission gate now ties that node to the output while the
+   range bit is low, so the capacitor carries no charge and never floats.
+   A resistor to the input also worked but added 0.13 pA/rtHz.
+
+Gate and well resistance noise did not scale with fingers
+   The first cut read about 1.7 nV/rtHz at the input. The kit's sg13_hv
+   model gives each instance a fixed gate resistance (about 35 Ohm for the
+   NMOS and 15 Ohm for the PMOS) and a well resistance whose noise does not
+   shrink with ng. The input NMOS and the PMOS load are now eight and
+   sixteen parallel instances (m), as they will be drawn, which brought the
+   amplifier to 1.19 nV/rtHz at tt (scratch .noise run at 100 uA, low range).
+   At ss_hot it reads 1.32 nV/rtHz against the block target of 1.2. The
+   channel's noise row judges the total.
+
+Bias resistor of the PMOS gate against start-up
+   The noise current of the resistor that biases the PMOS gate enters the
+   input through the coupling capacitor, and a larger capacitor does not
+   remove it. The gate node settles with about twice R times C, because the
+   input moves against it. 300 kOhm settles to 10 mV in 38 us at ss_hot
+   from the start of a 10 us supply ramp (scratch run); 400 kOhm would give
+   1.14 nV/rtHz but 47 us, too close to the 50 us start-up limit.
