@@ -2,6 +2,7 @@
 """Balance testbench: trim at 27 C, then the AGC loop at the corner, low and high level."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,32 +18,82 @@ from measure.waveform import MeasureError  # noqa: E402
 # gain at 2 MHz. A shallow Signal tone keeps this reading error near 0.1 %.
 DEPTH_COMMON = 0.1
 DEPTH_SIGNAL = 0.01
-HOLD_US = 0.5
-START_WINDOW_US = (2.0, 6.0)
-STEP_US = 9.0
-SETTLE_ALLOWED_US = 5.0
+HOLD_US = 0.3
+START_WINDOW_US = (0.5, 4.5)
 TRIM_STOP_US = 50.0
 
-# Reference current and range for each level. At the low level the weakest
-# input (Signal at r = 0.7) carries 50 uA; at the high level the strongest
-# (Signal at r = 1.3) carries 200 uA, and the weakest still exceeds 100 uA.
-LEVELS = {
-    "low": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [1.3, 1.0, 0.7]},
-    "high": {"iref_ua": 200 / 1.3, "range_hi": 1, "ratios": [0.7, 1.0, 1.3]},
+# Reference current, range and the ratio steps of each level. At the low
+# level the weakest input (Signal at r = 0.7) carries 50 uA; at the high level
+# the strongest (Signal at r = 1.3) carries 200 uA and the weakest still
+# exceeds 100 uA. Each step lasts step_us, and the tones are read from the
+# last 4 us of it.
+SEQUENCES = {
+    # one step a level, the slow direction at the low level
+    "ci": {
+        "low": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 6.5},
+        "high": {"iref_ua": 200 / 1.3, "range_hi": 1, "ratios": [1.3], "step_us": 6.5},
+    },
+    # both ratios at both levels, each read 5 us after its step
+    "full": {
+        "low": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [1.3, 1.0, 0.7], "step_us": 9.0},
+        "high": {"iref_ua": 200 / 1.3, "range_hi": 1, "ratios": [0.7, 1.0, 1.3], "step_us": 9.0},
+    },
+    # the range switch point: the weaker input at 100 uA still in the low range
+    "switch": {
+        "switch_r070": {"iref_ua": 100 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 6.5},
+        "switch_r130": {"iref_ua": 100, "range_hi": 0, "ratios": [1.3], "step_us": 6.5},
+    },
 }
-
-# The range switch point: the weaker input at 100 uA still in the low range,
-# where the stronger one drives the VGA hardest.
-SWITCH_LEVELS = {
-    "switch_r070": {"iref_ua": 100 / 0.7, "range_hi": 0, "ratios": [0.7]},
-    "switch_r130": {"iref_ua": 100, "range_hi": 0, "ratios": [1.3]},
-}
+WINDOW_US = 4.0
 
 
 def trim_deck(header, netlist):
-    deck = "* kernbalance balance: trim at 27 C\n" + channel(header, netlist, temp=27)
-    deck += "\n* dark, unmodulated\n.include benches/include/photodiode.inc\nvshape shape 0 1\nvenv_s env_s 0 0\nvenv_r env_r 0 0\n"
-    deck += "vgain gain_src 0 {0.55*vdd}\n"
+    """Trim at 27 C in the dark.
+
+    In the dark, with the Reference VGA held at vmid, the VGA outputs are DC
+    levels, and the detectors' high-pass inputs take nothing from them but
+    that level. The trim therefore runs on the bias and the AGC blocks alone,
+    with each tap held at the VGA output level behind its sense resistor,
+    which saves most of the run time of the whole channel.
+    """
+    header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
+    deck = f"""* kernbalance balance: trim at 27 C
+{header}
+.include {netlist}
+.include circuits/kernbalance.spice
+.include circuits/trim_logic.spice
+.include benches/include/supplies.inc
+
+xbias ibias vmid ib_tia_s ib_tia_r ib_vga_s ib_vga_r ib_sub ib_det ib_int ib_cmp vdd 0 bias
+xtaps tap_s tap_r vctl gain_set vmid agc_hold range_hi h_rng
++ clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
++ trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ ib_det ib_int ib_cmp vdd vdd_logic 0 agc
+
+.ic v(xtaps.xcmp.vs)={{0.55*vdd}}
+
+* unused bias outputs and the loads the channel puts on the AGC outputs
+rspare1 ib_tia_s vdd 100k
+rspare2 ib_tia_r vdd 100k
+rspare3 ib_vga_s vdd 100k
+rspare4 ib_vga_r vdd 100k
+rspare5 ib_sub vdd 100k
+xload_vctl vctl 0 cap_cmim w=8u l=8u
+xload_rng h_rng 0 cparasitic c=120f
+
+* taps at the VGA output level behind the sense resistors
+vtap tap 0 {{0.5*vdd}}
+xrs_s tap tap_s 0 rppd w=4u l=6.769u b=0 m=1
+xrs_r tap tap_r 0 rppd w=4u l=6.769u b=0 m=1
+
+* controls
+rgain gain_src gain_set 10k
+vgain gain_src 0 {{0.55*vdd}}
+vrst rst_src 0 pwl(0 0 100n 0 100.2n {{vdd_logic}})
+rrst rst_src rst_n 500
+bclk clk_src 0 v = {{vdd_logic}} * 0.5 * (1 + tanh(30 * sin(2 * pi * 10meg * time)))
+rclk clk_src clk 500
+"""
     start = "0 0 500n 0 500.2n {vdd_logic} 700n {vdd_logic} 700.2n 0"
     deck += fixed_inputs(trim_start=f"pwl({start})")
     names = ["trim_done", "trim_error"] + [f"trim_code{b}" for b in range(5)]
@@ -51,7 +102,7 @@ def trim_deck(header, netlist):
 .control
 set num_threads=1
 save {vectors}
-tran 10n {TRIM_STOP_US}u
+tran 45n {TRIM_STOP_US}u
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt {vectors}
@@ -61,11 +112,11 @@ wrdata trim.txt {vectors}
     return deck
 
 
-def ratio_pwl(ratios):
+def ratio_pwl(ratios, step_us):
     points = ["0 1"]
     level = 1.0
     for k, ratio in enumerate(ratios):
-        t_step = START_WINDOW_US[1] + k * STEP_US
+        t_step = START_WINDOW_US[1] + k * step_us
         # steps land in the dark gap between two pulses
         t_edge = t_step + 0.012
         points.append(f"{t_edge:.3f}u {level}")
@@ -74,32 +125,37 @@ def ratio_pwl(ratios):
     return " ".join(points)
 
 
-def loop_phases(ratios):
+def loop_phases(ratios, step_us):
     phases = [{"kind": "start", "window": (START_WINDOW_US[0] * 1e-6, START_WINDOW_US[1] * 1e-6)}]
     for k, _ in enumerate(ratios):
-        t_step = (START_WINDOW_US[1] + k * STEP_US) * 1e-6
-        t_end = t_step + STEP_US * 1e-6
+        t_step = (START_WINDOW_US[1] + k * step_us) * 1e-6
+        t_end = t_step + step_us * 1e-6
         phases.append({"kind": "step", "t_step": t_step, "t_end": t_end,
-                       "window": (t_step + SETTLE_ALLOWED_US * 1e-6, t_end)})
+                       "window": (t_end - WINDOW_US * 1e-6, t_end)})
     return phases
 
 
 def loop_deck(header, netlist, level, setting, code):
-    stop_us = START_WINDOW_US[1] + STEP_US * len(setting["ratios"])
+    stop_us = START_WINDOW_US[1] + setting["step_us"] * len(setting["ratios"])
     iref = setting["iref_ua"] * 1e-3
     deck = f"* kernbalance balance: AGC loop, {level} level\n" + channel(header, netlist)
     deck += "\n.include benches/include/pulses.inc\n"
     deck += f"""
 * envelopes in mA: common 1 MHz on both, 2 MHz on Signal alone
-vratio ratio 0 pwl({ratio_pwl(setting['ratios'])})
+vratio ratio 0 pwl({ratio_pwl(setting['ratios'], setting['step_us'])})
 benv_r env_r 0 v = {iref:.6g} * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e6 * time))
 benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e6 * time)
 + + {DEPTH_SIGNAL} * sin(2 * pi * 2e6 * time))
 """
     high = "{vdd_logic}"
     deck += "vgain gain_src 0 {0.55*vdd}\n"
+    # The clock runs only while the stored code loads, then stops low, which
+    # spares the loop run its edges.
+    edges = " ".join(f"{50 + 100 * k}n 0 {50.2 + 100 * k}n {high} {100 + 100 * k}n {high} "
+                     f"{100.2 + 100 * k}n 0" for k in range(4))
+    deck += f"vclk clk_src 0 pwl(0 0 {edges})\n"
     levels = {"agc_hold": f"pwl(0 {high} {HOLD_US}u {high} {HOLD_US + 0.0002}u 0)",
-              "code_load": f"pwl(0 0 150n 0 150.2n {high} 250n {high} 250.2n 0)"}
+              "code_load": f"pwl(0 0 120n 0 120.2n {high} 280n {high} 280.2n 0)"}
     if setting["range_hi"]:
         levels["range_hi"] = high
     for bit in range(5):
@@ -110,7 +166,7 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(xdut.op_r) v(xdut.tia_r)
-tran 0.1n {stop_us}u
+tran 2n {stop_us}u
 let outd = v(out_p) - v(out_n)
 let ref_out = v(xdut.op_r)
 let ref_in = v(xdut.tia_r)
@@ -145,7 +201,8 @@ def main(levels):
         run_ngspice(loop_deck(header, netlist, level, setting, code), f"loop_{level}", workdir)
         t, columns = read_wrdata(workdir / f"loop_{level}.txt", ["outd", "ref_out", "ref_in"])
         figures = balance_figures(t, columns["outd"], columns["ref_out"], columns["ref_in"],
-                                  loop_phases(setting["ratios"]), DEPTH_COMMON, DEPTH_SIGNAL)
+                                  loop_phases(setting["ratios"], setting["step_us"]),
+                                  DEPTH_COMMON, DEPTH_SIGNAL)
         for key, values in figures.items():
             worst[key].extend(values)
         print(f"rejection_{level}_db = {figures['rejection'][0]:.3f}")
@@ -162,7 +219,7 @@ def main(levels):
 
 if __name__ == "__main__":
     try:
-        main(SWITCH_LEVELS if sys.argv[1:] == ["switch"] else LEVELS)
+        main(SEQUENCES[sys.argv[1] if len(sys.argv) > 1 else "ci"])
     except (MeasureError, RuntimeError, KeyError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         sys.exit(1)

@@ -26,7 +26,7 @@ def held(header, netlist, title, light):
     deck = f"* kernbalance hd3: {title}\n" + channel(header, netlist)
     deck += "\n.include benches/include/photodiode.inc\nvshape shape 0 1\n"
     deck += f"venv_s env_s 0 {DC_MA}\n{light}\n"
-    deck += fixed_inputs(agc_hold="{vdd_logic}")
+    deck += "vclk clk_src 0 0\n" + fixed_inputs(agc_hold="{vdd_logic}")
     return deck
 
 

@@ -24,12 +24,12 @@ rrange_hi range_hi_src range_hi 500
 set num_threads=1
 save v(xdut.vmid) v(xdut.tia_s) v(xdut.tia_r) v(xdut.op_s) v(xdut.op_r)
 + v(xdut.on_s) v(xdut.on_r) v(xdut.sum_p) v(xdut.sum_n) v(out_p) v(out_n)
-+ v(xdut.det_s) v(xdut.det_r) v(xdut.vctl) v(in_sig) v(in_ref)
++ v(xdut.xagc.det_s) v(xdut.xagc.det_r) v(xdut.vctl) v(in_sig) v(in_ref)
 tran 20n 60u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xdut.vmid) v(xdut.tia_s) v(xdut.tia_r) v(xdut.op_s) v(xdut.op_r)
 + v(xdut.on_s) v(xdut.on_r) v(xdut.sum_p) v(xdut.sum_n) v(out_p) v(out_n)
-+ v(xdut.det_s) v(xdut.det_r) v(xdut.vctl) v(in_sig) v(in_ref)
++ v(xdut.xagc.det_s) v(xdut.xagc.det_r) v(xdut.vctl) v(in_sig) v(in_ref)
 .endc
 .end

@@ -11,7 +11,7 @@ from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError, nodes_settle  # noqa: E402
 
 NODES = ["vmid", "tia_s", "tia_r", "op_s", "op_r", "on_s", "on_r", "sum_p", "sum_n",
-         "det_s", "det_r", "vctl"]
+         "xagc.det_s", "xagc.det_r", "vctl"]
 PINS = ["out_p", "out_n", "in_sig", "in_ref"]
 
 

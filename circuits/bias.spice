@@ -26,28 +26,10 @@ xm8 a8 vbn vss vss sg13_hv_nmos w=8u l=4u ; 10 uA, 32 um2
 xc8 ib_cmp ibias a8 vss sg13_hv_nmos w=8u l=4u ; output stays at 10 uA down to 1.1 V
 
 * vmid divider
-* Twenty equal 10 kohm units, nine above vmid and eleven below, so the ratio
-* is 0.55 whatever the sheet resistance. 16.5 uA at 3.3 V.
-xrt1 vdd t1 vss rppd w=1u l=38.5u b=0 m=1
-xrt2 t1 t2 vss rppd w=1u l=38.5u b=0 m=1
-xrt3 t2 t3 vss rppd w=1u l=38.5u b=0 m=1
-xrt4 t3 t4 vss rppd w=1u l=38.5u b=0 m=1
-xrt5 t4 t5 vss rppd w=1u l=38.5u b=0 m=1
-xrt6 t5 t6 vss rppd w=1u l=38.5u b=0 m=1
-xrt7 t6 t7 vss rppd w=1u l=38.5u b=0 m=1
-xrt8 t7 t8 vss rppd w=1u l=38.5u b=0 m=1
-xrt9 t8 vmid vss rppd w=1u l=38.5u b=0 m=1
-xrb1 vmid b1 vss rppd w=1u l=38.5u b=0 m=1
-xrb2 b1 b2 vss rppd w=1u l=38.5u b=0 m=1
-xrb3 b2 b3 vss rppd w=1u l=38.5u b=0 m=1
-xrb4 b3 b4 vss rppd w=1u l=38.5u b=0 m=1
-xrb5 b4 b5 vss rppd w=1u l=38.5u b=0 m=1
-xrb6 b5 b6 vss rppd w=1u l=38.5u b=0 m=1
-xrb7 b6 b7 vss rppd w=1u l=38.5u b=0 m=1
-xrb8 b7 b8 vss rppd w=1u l=38.5u b=0 m=1
-xrb9 b8 b9 vss rppd w=1u l=38.5u b=0 m=1
-xrb10 b9 b10 vss rppd w=1u l=38.5u b=0 m=1
-xrb11 b10 vss vss rppd w=1u l=38.5u b=0 m=1
+* Two strips of one width and 9:11 in length, so the ratio is 0.55 whatever
+* the sheet resistance. 16.5 uA at 3.3 V.
+xrt vdd vmid vss rppd w=1u l=346.5u b=0 m=1 ; 90 kohm
+xrb vmid vss vss rppd w=1u l=423.5u b=0 m=1 ; 110 kohm
 xcm vmid vss cap_cmim w=57.7u l=57.7u ; 5 pF, 0.25 us with the 49.5 kohm source
 
 * wire loads

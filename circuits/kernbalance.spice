@@ -1,5 +1,28 @@
 * kernbalance channel
 
+* AGC loop and trim: detectors, integrator, comparator, trim logic
+.subckt agc tap_s tap_r vctl gain_set vmid agc_hold range_hi h_rng
++ clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
++ trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ ib_det ib_int ib_cmp vdd vdd_logic vss
+xdet tap_s tap_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ib_det vdd vss detpair
+xint det_s det_r vint vctl gain_set vmid h_rst h_hold h_trim ib_int vdd vss agcint
+xcmp vint h_rst h_stb h_dec ib_cmp vdd vss latchcomp
+
+* trim logic and its level shifters
+xshift l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_half l_rst l_stb l_trim agc_hold range_hi
++ h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half h_rst h_stb h_trim h_hold h_rng
++ h_dec l_dec vdd vdd_logic vss lvlshift
+xlogic clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load l_dec
++ l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_half l_rst l_stb l_trim trim_done trim_error
++ trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 vdd_logic vss trim_logic
+
+* wiring
+xw_det_s det_s vss cparasitic c=20f
+xw_det_r det_r vss cparasitic c=20f
+xw_vint vint vss cparasitic c=20f
+.ends agc
+
 .subckt kernbalance in_sig in_ref out_p out_n ibias gain_set agc_hold range_hi
 + clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
@@ -19,18 +42,11 @@ xvga_r tia_r vctl vmid op_r on_r sum_n sum_p ib_vga_r vdd vss vga
 * output
 xsub sum_p sum_n out_p out_n ib_sub vdd vss subtractor
 
-* AGC loop
-xdet op_s op_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ib_det vdd vss detpair
-xint det_s det_r vint vctl gain_set vmid h_rst h_hold h_trim ib_int vdd vss agcint
-xcmp vint h_rst h_stb h_dec ib_cmp vdd vss latchcomp
-
-* trim logic and its level shifters
-xshift l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_half l_rst l_stb l_trim agc_hold range_hi
-+ h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half h_rst h_stb h_trim h_hold h_rng
-+ h_dec l_dec vdd vdd_logic vss lvlshift
-xlogic clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load l_dec
-+ l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_half l_rst l_stb l_trim trim_done trim_error
-+ trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 vdd_logic vss trim_logic
+* AGC loop and trim
+xagc op_s op_r vctl gain_set vmid agc_hold range_hi h_rng
++ clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
++ trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ ib_det ib_int ib_cmp vdd vdd_logic vss agc
 
 * wiring between blocks
 * Estimated from a floorplan with the two paths side by side, about 100 to
@@ -43,9 +59,6 @@ xw_on_s on_s vss cparasitic c=20f
 xw_on_r on_r vss cparasitic c=20f
 xw_sum_p sum_p vss cparasitic c=40f
 xw_sum_n sum_n vss cparasitic c=40f
-xw_det_s det_s vss cparasitic c=20f
-xw_det_r det_r vss cparasitic c=20f
-xw_vint vint vss cparasitic c=20f
 xw_vctl vctl vss cparasitic c=30f
 xw_vmid vmid vss cparasitic c=60f
 xw_out_p out_p vss cparasitic c=30f

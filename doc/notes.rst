@@ -29,6 +29,26 @@ Co-simulated logic runs once per ngspice process
    of the same sample (same seed, same netlist), and hands the trimmed code
    to the loop runs through code_load.
 
+CPU time of the whole channel
+   The first balance run at tt spent about 7 minutes on the trim alone and
+   about 2 minutes of CPU for each microsecond of the loop, against a budget
+   of 8 minutes for the whole run. Four causes were found with short runs of
+   the same deck (0.5 to 5 us each, tt, one core):
+
+   - XSPICE lowers trtol to 1 in any deck with a code model, which doubled
+     the time points. ``set xtrtol=7`` in the ngspice initialisation keeps
+     the analog default.
+   - A 0.1 ns output step also set a 0.1 ns maximum step. The loop decks now
+     ask for 2 ns.
+   - The pulse train was a sampled PWL whose 26 breakpoints a period each
+     restarted the step from a few picoseconds. A smooth behavioural source
+     has no breakpoints and needs about half the points.
+   - reltol was 1e-4. At 1e-3 the points halve again.
+
+   The trim clock's edges cost about 25 time points a cycle. The trim now
+   uses a smooth clock and runs on the bias and AGC blocks only (see the
+   balance bench), in 48 s. The loop costs about 20 s of CPU a microsecond.
+
 Trend removal next to a large tone
    The linear trend was first fitted alone. Over four cycles a tone
    correlates with a straight line, so the fit took part of the large

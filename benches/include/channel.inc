@@ -10,12 +10,15 @@ xpd_r in_ref env_r shape photodiode
 cl_p out_p 0 1p
 cl_n out_n 0 1p
 
-* clock and reset through a driver's resistance
-vclk clk_src 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n)
+* reset through a driver's resistance
 rclk clk_src clk 500
 vrst rst_src 0 pwl(0 0 100n 0 100.2n {vdd_logic})
 rrst rst_src rst_n 500
 rgain gain_src gain_set 10k
+
+* The comparator's sample node floats until the first reset, which the
+* operating point cannot solve; start it at vmid.
+.ic v(xdut.xagc.xcmp.vs)={0.55*vdd}
 
 xdut in_sig in_ref out_p out_n ibias gain_set agc_hold range_hi
 + clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load

@@ -1,4 +1,5 @@
-* trim logic idle: no trim, no stored code
+* trim logic idle: no clock, no trim, no stored code
+vclk clk_src 0 0
 vtrim_start trim_start_src 0 0
 rtrim_start trim_start_src trim_start 500
 vcode_load code_load_src 0 0
