@@ -70,8 +70,6 @@ xtaps tap_s tap_r vctl gain_set vmid agc_hold range_hi h_rng
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + ib_det ib_int ib_cmp vdd vdd_logic 0 agc
 
-.ic v(xtaps.xcmp.vs)={{0.55*vdd}}
-
 * unused bias outputs and the loads the channel puts on the AGC outputs
 rspare1 ib_tia_s vdd 100k
 rspare2 ib_tia_r vdd 100k

@@ -47,7 +47,11 @@ xcc cz vo cap_cmim w=25.8u l=25.8u                   ; 1 pF, unity gain near 13 
 * vmid and step it at every release, which the trim would read as a ramp.
 * R1 is opened during reset so that det_r is not loaded, and a closed copy
 * of that switch in series with R2 keeps the two time constants equal.
-xgr rst hold rstn vdd vss agcint_nor2
+* Outside trim the logic holds rst high to keep the comparator tracking, so
+* rst resets the integrator only while trim is high.
+xirs rst rstb vdd vss agcint_inv
+xgt rstb trimb rstt vdd vss agcint_nor2
+xgr rstt hold rstn vdd vss agcint_nor2
 xir rstn rsta vdd vss agcint_inv
 xsn vn rsta vint vss sg13_hv_nmos w=2u l=0.5u
 xsp vn rstn vint vdd sg13_hv_pmos w=4u l=0.5u

@@ -75,6 +75,13 @@ xrcm1 outp cmo vss rppd w=1.00u l=115.385u b=0 m=1 ; 30k per side, output common
 xrcm2 outn cmo vss rppd w=1.00u l=115.385u b=0 m=1
 xccm1 outp cmo cap_cmim w=11.55u l=11.55u ; 0.2 pF phase lead for the common-mode loop
 xccm2 outn cmo cap_cmim w=11.55u l=11.55u
+
+* summing node shunts
+* The loop crosses near 90 MHz, so the summing nodes are no virtual ground
+* at the pulse harmonics, and the pulse current of one path moves the other
+* path's detector tap. 3 pF to ground holds them at those frequencies.
+xcs1 sp vss cap_cmim w=44.72u l=44.72u ; 3 pF
+xcs2 sn vss cap_cmim w=44.72u l=44.72u
 .ends subtractor_fb
 
 .subckt subtractor sp sn outp outn ib vdd vss

@@ -23,14 +23,20 @@ asar [d_clk d_rst_n d_start d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load d_dec]
 * outputs
 * Each bridge drives through about 1k of rppd, the output resistance of a
 * small standard cell.
-aout [d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_half d_int_rst d_stb d_trim d_done d_error
+aout [d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_half d_stb d_trim d_done d_error
 + d_tc4 d_tc3 d_tc2 d_tc1 d_tc0]
-+ [odac4 odac3 odac2 odac1 odac0 ohalf oint_rst ostb otrim odone oerror
++ [odac4 odac3 odac2 odac1 odac0 ohalf ostb otrim odone oerror
 + otc4 otc3 otc2 otc1 otc0] trim_logic_out
+arst [d_int_rst] [oint_rst] trim_logic_rst
 * An unknown output reads low, as a cell's output resolves at power-up. At
 * mid-rail it biased every level shifter halfway and the channel's operating
 * point failed.
 .model trim_logic_out dac_bridge out_low=0 out_high={vdd_logic} out_undef=0
++ t_rise=100p t_fall=100p
+
+* int_rst resets high, so an unknown int_rst reads high, and the
+* comparator's sample node is closed at the operating point.
+.model trim_logic_rst dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic}
 + t_rise=100p t_fall=100p
 
 xr1 odac4 dac4 vss rppd w=1u l=3.8u b=0 m=1

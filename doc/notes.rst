@@ -84,3 +84,93 @@ Bias resistor of the PMOS gate against start-up
    input moves against it. 300 kOhm settles to 10 mV in 38 us at ss_hot
    from the start of a 10 us supply ramp (scratch run); 400 kOhm would give
    1.14 nV/rtHz but 47 us, too close to the 50 us start-up limit.
+
+VGA
+---
+
+Common-mode share of the single-ended drive
+   Only one gate of each input pair is driven, so every tail node moves with
+   about half the input. With plain tails the common-mode share at the
+   outputs reached 10 to 40 %. Cascoded tails, 10 pF on the mirror gate
+   lines and small neutralising capacitors from the driven gate to each tail
+   brought it to 1 to 3 % in the band and 5 to 7 % at 200 MHz (scratch AC
+   runs at tt).
+
+Headroom of the steering quad
+   A quad stacked on the input pair left the NMOS stack about 0.1 V short at
+   3.0 V, and a version with PMOS followers shifting the control clipped vc
+   near vmid + 0.26 V. The steered pair now feeds x2 PMOS mirrors and a PMOS
+   quad, and the controls reach it through NMOS followers. The unsteered
+   share (a complementary pair wired straight to the outputs) keeps the
+   gain between 0.58 and 1.57 from vc = vss to vc = vdd, so it never
+   reverses (vga_bw bench, all four corners).
+
+DC through the sense resistors
+   The PMOS and NMOS tails come from separate mirrors and cannot match to
+   1 %, which sent tens of microamperes through Rs. A slow servo now trims
+   the straight NMOS tail. Its first version moved the gain at 1 MHz by 1 to
+   1.7 %, depending on gain; with a 5 uA tail and 5 pF it is 0.1 to 0.5 %.
+
+Noise and compression, first cut
+   The VGA reads 3.9 nV/rtHz at tt and 4.4 at ss_hot against its 3.4 target
+   (scratch .noise at mid gain), and compresses the pulse top by 2.7 % at
+   0.54 V pp (tt) and up to 6.4 % at 0.62 V pp and G = 1.43 (ff_cold),
+   against 0.5 %. About 1.3 % of that is intrinsic, the rest is headroom at
+   the pulse top. No sizing within the spare current and 3.0 V met both. The
+   channel noise row still passes (noise bench, all corners), and the
+   compression is a suspect in the imbalance miss below.
+
+Subtractor
+----------
+
+Latched operating point
+   The first subtractor found a DC state with the outputs at 0.1 V and the
+   summing nodes at 0.4 V with the input pair off (ss corners). All the
+   first-stage load current is now under the CMFB, with a 5 uA bleed.
+
+CMFB offset
+   A mirror ratio error into a short diode and a weak CMFB pair left 70 to
+   100 mV of output common-mode offset. It is 35 to 40 mV now.
+
+Phase margin at a crossing
+   The differential loop had 45.07 deg at ff, 70 C and 3.0 V, a crossing of
+   the corner ranges. A 700 Ohm nulling resistor in series with the Miller
+   capacitor gives 57 deg there (60 deg for the CMFB).
+
+AGC blocks and trim logic
+-------------------------
+
+Integrator resistor loading the detector
+   The detector's output resistance (14 to 17 kOhm) is in series with the
+   integrator resistor, so the static DAC read 14 % low through it. It is
+   now folded into tau_int, and the reset opens the input resistor so that
+   the reset does not load det_r.
+
+Reset to vmid
+   Shorting the second capacitor to vmid at reset pulled up to 1 uA through
+   vmid and stepped it at release, about 0.3 mV of trim error. The reset
+   shorts the feedback capacitor only, so vint settles near the Signal
+   detector's level, and the comparator compares the ramp with its own
+   sample.
+
+Two bridge thresholds clocked the logic twice
+   With separate low and high thresholds a clock edge passed through x,
+   which the RTL counted as two rising edges, and the search finished at
+   41.5 us instead of 47.2 us. The input bridges now use one threshold.
+
+Floating comparator sample
+   The sample node floats until the first reset, and the operating point
+   fails without help. Every transient testbench starts it at vmid with
+   ``.ic``.
+
+Follower gain
+   The detectors' source followers have their bulk at vss (no isolated
+   well among the allowed devices), which alone limits the gain to about
+   0.84, and the charging of the peak against amplitude takes it to 0.62 to
+   0.66 (scratch runs at each corner), against 0.85. The loop is therefore
+   about 1.3 times slower than planned. tau_int was kept at 85 ns.
+
+Unknown logic outputs at the operating point
+   The output bridges of the co-simulated logic drove an unknown output at
+   half the logic supply, which biased every level shifter halfway, and the
+   channel's operating point failed. An unknown now reads low.

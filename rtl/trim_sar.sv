@@ -170,18 +170,20 @@ module trim_sar #(
   end
 
   // outputs
-  // Registered so that the analog side sees no decoding glitches.
+  // Registered so that the analog side sees no decoding glitches. int_rst is
+  // high whenever no window is integrating, so the comparator tracks vint
+  // and its sample node never floats; the integrator obeys it only in trim.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dac     <= MidCode;
       half    <= 1'b0;
-      int_rst <= 1'b0;
+      int_rst <= 1'b1;
       stb     <= 1'b0;
       trim    <= 1'b0;
     end else begin
       dac     <= code_next;
       half    <= (state_next != Idle);
-      int_rst <= (state_next == Reset);
+      int_rst <= (state_next == Reset) || (state_next == Idle);
       stb     <= (state_next == Strobe) || (state_next == Settle);
       trim    <= (state_next != Idle);
     end

@@ -16,10 +16,6 @@ vrst rst_src 0 pwl(0 0 100n 0 100.2n {vdd_logic})
 rrst rst_src rst_n 500
 rgain gain_src gain_set 10k
 
-* The comparator's sample node floats until the first reset, which the
-* operating point cannot solve; start it at vmid.
-.ic v(xdut.xagc.xcmp.vs)={0.55*vdd}
-
 xdut in_sig in_ref out_p out_n ibias gain_set agc_hold range_hi
 + clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
