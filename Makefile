@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all rtl test signoff check balance review-r4 review-r5 review-r7 review-c4 clean
+.PHONY: all rtl test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ check: test
 # The main job: the balance bench at the typical corner.
 balance: rtl
 	$(SIGNOFF) sim signoff/kernbalance.toml balance --corner tt
+
+# Both ratios at both levels, three steps a level; too long for CI.
+balance-full: rtl
+	$(SIGNOFF) sim signoff/kernbalance.toml balance_full --corner tt
 
 # Runs of the design review, recorded in doc/design_review.rst
 review-r4: rtl

@@ -31,23 +31,29 @@ def held(header, netlist, title, light):
 
 
 def gain_table(header, netlist, workdir):
-    """Reference VGA gain and channel transimpedance at 5 MHz against gain_set."""
+    """Reference VGA gain and channel transimpedance at 5 MHz against gain_set.
+
+    One ngspice run for each setting: the co-simulated logic stops after the
+    first analysis of a run, and the next operating point then fails.
+    """
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     settings = 0.55 * vdd + SPAN_V * np.linspace(-1, 1, SETTINGS)
-    deck = held(header, netlist, "gain against gain_set", f"venv_r env_r 0 {DC_MA}")
-    deck += f"vgain gain_src 0 {settings[0]:.4f}\niin 0 in_ref dc 0 ac 1\n"
-    deck += "\n.control\nset num_threads=1\n"
-    for setting in settings:
-        deck += f"""alter vgain dc = {setting:.4f}
+    rows = []
+    for k, setting in enumerate(settings):
+        deck = held(header, netlist, f"gain at gain_set {setting:.4f} V", f"venv_r env_r 0 {DC_MA}")
+        deck += f"vgain gain_src 0 {setting:.4f}\niin 0 in_ref dc 0 ac 1\n"
+        deck += f"""
+.control
+set num_threads=1
 ac lin 1 {TONE_HZ} {TONE_HZ}
 let gain = mag(v(xdut.op_r)) / mag(v(xdut.tia_r))
 let ohms = mag(v(out_p) - v(out_n))
 echo "table $&gain $&ohms"
-destroy
+.endc
+.end
 """
-    deck += ".endc\n.end\n"
-    log = run_ngspice(deck, "gains", workdir)
-    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("table ")]
+        log = run_ngspice(deck, f"gain{k}", workdir)
+        rows += [line.split()[1:] for line in log.splitlines() if line.startswith("table ")]
     if len(rows) != SETTINGS:
         raise RuntimeError("gain table is incomplete")
     table = np.array(rows, dtype=float)

@@ -121,3 +121,80 @@ Second review
      - The half-step unit lowers the Reference detector by 0.75 mV during
        the search.
      - offset bench, offset_after row
+
+Recorded runs
+-------------
+
+Each run below is ``signoff sim signoff/kernbalance.toml BENCH --corner C``
+on the schematic, made while the first cut was designed.
+
+R4, offset bench at the four corners (``make review-r4``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before_mv
+     - after_mv
+     - step_mv
+     - dnl_lsb
+     - trim_code
+   * - tt
+     - 0.13
+     - 0.64
+     - 1.520
+     - 0.025
+     - 15
+   * - ss_hot
+     - 0.15
+     - 0.70
+     - 1.660
+     - 0.039
+     - 15
+   * - ss_cold
+     - 0.15
+     - 0.68
+     - 1.648
+     - 0.029
+     - 15
+   * - ff_cold
+     - 0.13
+     - 0.57
+     - 1.381
+     - 0.028
+     - 15
+
+Over 30 mismatch samples at tt the offset before trim spans 0.11 to 7.92 mV
+and after trim 0.07 to 0.77 mV, with no trim error.
+
+R5, TIA pulse bench at 200 uA in the high range (``make review-r5``): the
+smallest drain current through a pulse is 672 to 700 uA in the NMOS and
+1492 to 1495 uA in the PMOS over the four corners, so both devices conduct
+through every pulse.
+
+R7, VGA bandwidth bench (``make review-r7``), -3 dB bandwidth from the VGA
+input to its output node at gains 0.75, 1.07 and 1.39, and the gain at the
+control rails:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth, MHz
+     - gain at vc = vss / vdd
+   * - tt
+     - 1862 / 811 / 600
+     - 0.593 / 1.558
+   * - ss_hot
+     - 1828 / 841 / 553
+     - 0.611 / 1.482
+   * - ss_cold
+     - 2046 / 1012 / 610
+     - 0.618 / 1.570
+   * - ff_cold
+     - 1785 / 758 / 633
+     - 0.582 / 1.545
+
+The bandwidth at G = 1.39 misses 600 MHz at ss_hot, and the gain reaches
+only 1.48 at the upper rail there, short of the 1.5 that the hd3 row asks
+for.

@@ -174,3 +174,27 @@ Unknown logic outputs at the operating point
    The output bridges of the co-simulated logic drove an unknown output at
    half the logic supply, which biased every level shifter halfway, and the
    channel's operating point failed. An unknown now reads low.
+
+Channel
+-------
+
+Imbalance at the low level, r = 0.7 (function_tt and imbalance rows)
+   Attempt 1, the first cut of every block: the balance bench at tt read
+   3.19 % at the low level after the step to r = 0.7 and 1.41 % at the high
+   level at r = 1.3, and the Reference gain did not settle within 2 %. Its
+   pulse-to-pulse ratio wobbled by about 3 % at 2 MHz, the Signal-only tone.
+   The subtractor's loop crosses near 90 MHz, so its summing nodes are no
+   virtual ground at the pulse harmonics, and the Signal path's pulse
+   current moved the Reference detector's tap.
+
+   Attempt 2: 3 pF from each summing node to ground, inside the
+   subtractor's feedback network. At tt the imbalance at the low level fell
+   to 2.99 %, the high level read 1.20 %, settling came to 4.86 us, and the
+   subtractor's phase margin fell from 66 to 48.5 deg (sub_loop bench, 47
+   deg at ff_cold). A third attempt is not made yet. The suspects that
+   remain are the VGA's gain-dependent response (it peaks by up to 20 %
+   near vmid - 0.5 V, where the Reference sits at r = 0.7, so its pulse top
+   and its band gain move apart), the compression of the pulse top (2.7 %
+   and more at the VGA), and the half-step residual of the trim (0.64 mV at
+   tt, about 0.8 % of the smallest detector amplitude with a follower gain
+   of 0.64).

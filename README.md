@@ -24,15 +24,88 @@ Raman Spectroscopy* (IEEE Journal of Solid-State Circuits, 2021), Section III.
                  gain_set ────►│(hold)│                └── trim_done, trim_error, trim_code[4:0]
 ```
 
+The channel is a first cut: every block is a transistor circuit on the kit,
+the trim search runs in the simulation as co-simulated SystemVerilog, and
+every transistor row of the specification has its testbench. Nothing is
+drawn yet, so every figure below comes from the schematic with estimated
+wire loads.
+
+## Results
+
 RESULTS_TABLE
+
+Rows not yet met, and the parts of the specification not yet built, are
+listed in `signoff/pending` with their reasons. The design notes
+(`doc/notes.rst`) keep each failure and attempt, and `doc/design_review.rst`
+the findings of the plan's reviews.
+
+## How the channel works
+
+Each photodiode current is converted by a push-pull shunt-feedback TIA
+(Rf = 2.5 kOhm rsil, Cf = 5 pF, a second 5 pF switched in by `range_hi`).
+An AC-coupled VGA turns the TIA output into a current through a sense
+resistor Rs into the virtual grounds of a fully differential subtractor,
+with the Reference path crossed, so the output is the difference of the two
+paths. A PMOS pair at each VGA output carries its DC, so no DC flows in Rs.
+The Signal VGA sits at mid gain (1.07). Two matched peak detectors read the
+pulse tops at the upper ends of Rs through high-pass inputs, an integrator
+(tau about 85 ns at tt) drives the Reference VGA's control, and the loop
+settles when both pulse tops are equal. A part of each VGA's current is not
+steered, so its gain stays between 0.58 and 1.57 at any control voltage and
+never changes sign.
+
+## Modes
+
+| mode | set by | Reference VGA control | integrator |
+|---|---|---|---|
+| run | `agc_hold` low, no trim | integrator output | integrating |
+| hold | `agc_hold` high | `gain_set` | reset |
+| trim | `trim_start` pulse, until `trim_done` | vmid | reset and integrate by `trim_sar` |
+
+## Trim sequence
+
+Trim is done once at 27 C with both inputs dark (or at one steady,
+unmodulated light level) and `agc_hold` low.
+
+1. Hold `rst_n` low, then release it. The DAC sits at code 16 and the
+   comparator tracks the integrator.
+2. Pulse `trim_start` high for at least two clock cycles of the 10 MHz
+   `clk`.
+3. For each bit from the MSB down, `trim_sar` sets the bit, resets the
+   integrator for 1 us, lets it integrate for 8 us and strobes the
+   comparator, which decides whether the ramp since the end of reset rose.
+   The half-step unit lowers the Reference detector by 0.75 mV during the
+   search, so the result rounds to the nearest code.
+4. After 46.75 us `trim_done` rises with `trim_code[4:0]`. `trim_error`
+   flags a search that ended at code 0 or 31, an offset outside the DAC's
+   span of +/-24 mV.
+5. A stored code is restored later by setting `code_in[4:0]` and holding
+   `code_load` high for at least three clock cycles.
+
+## Ports
+
+| port | dir | description |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, ground |
+| vdd_logic | supply | 1.2 V for the trim logic and the low side of the level shifters |
+| in_sig, in_ref | in | photodiode cathodes, about 0.85 V DC |
+| ibias | in | 20 uA sourced into the pin |
+| out_p, out_n | out | differential output to the lock-in demodulator |
+| gain_set | in | Reference VGA control in hold |
+| agc_hold | in | 1.2 V logic, holds the loop and takes the gain from gain_set |
+| range_hi | in | 1.2 V logic, doubles Cf once the weaker input exceeds about 100 uA |
+| clk, rst_n, trim_start | in | 1.2 V logic, trim clock (10 MHz), reset, start of trim |
+| code_in[4:0], code_load | in | 1.2 V logic, a stored trim code |
+| trim_done, trim_error, trim_code[4:0] | out | 1.2 V logic |
 
 ## Getting started
 
 The project needs the machine's EDA tools (ngspice 45 with its XSPICE
 code models and `ivlng`, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`) and the sign-off command `signoff`, which judges every figure.
-Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+`$PDK_ROOT`) and the sign-off command `signoff`, which judges every figure
+against the specification's limits. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`, and it is not a sign-off.
 
 ```
 bash .ci/run        # installs what is missing, builds, unit tests, signoff run, pending list
@@ -48,8 +121,25 @@ make balance        # the main job: the balance testbench at the typical corner
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the channel `kernbalance.spice` |
 | `rtl/` | `trim_sar.sv`, the trim search |
-| `benches/` | ngspice testbenches and the scripts that run the two-temperature balance and HD3 benches |
+| `benches/` | ngspice testbenches, and the scripts that run the balance bench (trim at 27 C, loop at the corner) and the HD3 bench |
 | `measure/` | the code that turns waveforms into figures |
 | `tests/` | unit tests of `measure/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review |
+
+## Testbenches
+
+| bench | what it runs | CPU a run at tt |
+|---|---|---|
+| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7 min |
+| offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 45 s |
+| noise | channel in hold at balance, low range, .noise | about 10 s |
+| hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 4 min |
+| power | channel, 1 us of pulses | about 30 s |
+| tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
+| startup | channel from a supply ramp | about 2 min |
+| tia_pulse, vga_bw, balance_switch | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`) | |
+
+The balance bench in CI covers one step a level (r = 1 to 0.7 at the low
+level, r = 1 to 1.3 at the high level) to keep its CPU time. `make
+balance-full` runs both ratios at both levels, three steps a level.
