@@ -95,7 +95,9 @@ Second review
      - breaks balance after a dark interval
      - A share of the VGA pair current is not steered, so the gain stays
        positive at any control voltage.
-     - vga_bw bench (gain at vc = vss and vdd)
+     - vga_bw bench (gain at vc = vss and vdd). The run with light returning
+       at r = 0.7 from either integrator rail is not built yet and is listed
+       in ``signoff/pending``.
    * - C2
      - A railed integrator in the first trim window raised trim_error on a
        part that the DAC could correct.
@@ -113,7 +115,8 @@ Second review
        to 0.62 V pp, beyond the 0.4 V pp it was specified for.
      - can cost imbalance near 100 uA
      - VGA specified for 0.62 V pp with compression of 0.5 % or less.
-     - balance bench with the weaker input at 100 uA in the low range
+     - balance_switch bench (``make review-c4``), the weaker input at 100 uA
+       in the low range, r = 0.7 and 1.3
    * - C5
      - A half step added during the search leaves 0.75 to 2.25 mV instead of
        at most 0.75 mV.
@@ -198,3 +201,9 @@ control rails:
 The bandwidth at G = 1.39 misses 600 MHz at ss_hot, and the gain reaches
 only 1.48 at the upper rail there, short of the 1.5 that the hd3 row asks
 for.
+
+C4, the range switch point (``make review-c4``, balance_switch bench at tt):
+with the weaker input at 100 uA in the low range the imbalance reads 2.46 %
+at r = 0.7, where the Reference gain also did not settle within 2 %, and
+0.78 % at r = 1.3. This is the same miss as at r = 0.7 in the balance bench,
+and it is listed in ``signoff/pending``.

@@ -49,6 +49,20 @@ CPU time of the whole channel
    uses a smooth clock and runs on the bias and AGC blocks only (see the
    balance bench), in 48 s. The loop costs about 20 s of CPU a microsecond.
 
+A forward junction in the photodiode model
+   The start-up bench first stopped at 4.5 us with the photodiode node
+   falling without limit, because the light ramped up with the supply and
+   the model's current source pulled an unpowered input below ground. A
+   junction diode in the model cured that, but it made the channel's
+   operating point fail at most mismatch samples of the balance bench
+   (Newton steps into the diode overflowed). The model has no junction
+   again, and the start-up bench turns the light on once the supply is up.
+
+Operating point of the channel at some gain settings
+   With the default gmin of 1e-12 the operating point in hold failed at
+   some gain_set values (for example 1.365 V at tt), while 1e-11 converged.
+   All benches run with gmin = 1e-11.
+
 Trend removal next to a large tone
    The linear trend was first fitted alone. Over four cycles a tone
    correlates with a straight line, so the fit took part of the large

@@ -32,7 +32,35 @@ wire loads.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/kernbalance.toml` on the schematic with
+estimated wire loads, run on this tree on 2026-12-20 (the power figure from
+the run before it, on the same circuits). "No value" means that the run
+stopped, in every case but one at the channel's operating point.
+
+| row | limit | tt | worst over the runs that finished | runs with no value |
+|---|---|---|---|---|
+| imbalance (function_tt, function_corners, imbalance) | <= 2 % | 2.89 % | 5.53 % (ss_hot, sample 3) | ff_cold, 6 of 12 samples |
+| settling | <= 5 us | 4.84 us | not settled in 6.5 us (ss_hot) | 6 of 12 samples |
+| rejection | >= 30 dB | 46.5 dB | 30.7 dB (ss_hot, sample 3) | 6 of 12 samples |
+| agc_overshoot | <= 20 % | 5.6 % | 18.6 % (ss_hot) | ff_cold |
+| noise | <= 5 pA/rtHz | 4.56 | 4.97 (ff_cold) | ss_cold |
+| hd3 | <= -40 dBc | -65.0 dBc | -65.0 dBc (tt) | ss_hot (gain 1.5 not reached), two more corners |
+| power | <= 40 mW | 37.4 mW | | tt in the last run |
+| offset_before | <= 18 mV | 0.13 mV | 7.92 mV (30 samples) | |
+| offset_after | <= 1.5 mV | 0.64 mV | 0.88 mV (30 samples) | |
+| dac_step | 1.2 to 1.8 mV | 1.52 mV | 1.50 to 1.55 mV (30 samples) | |
+| dac_dnl | <= 0.5 LSB | 0.025 | 0.19 (30 samples) | |
+| tia_stability | >= 45 deg | 86.2 deg | 85.2 deg (ss_hot) | |
+| subtractor_stability | >= 45 deg | 48.5 deg | 47.0 deg (ff_cold) | |
+| cmfb_stability | >= 45 deg | 66.0 deg | 63.9 deg (ff_cold) | |
+| integrator_stability | >= 45 deg | 68.9 deg | 67.8 deg (ff_cold) | |
+| startup | <= 50 us | 29.6 us | 33.6 us (ss_hot) | ff_cold |
+| model_agreement, logic rows | | not built | | |
+
+The channel balances: a 30 % step settles and the common 1 MHz modulation
+is rejected by 46 dB at tt. It misses the 2 % imbalance at r = 0.7, where
+the Reference VGA works far from mid gain, and its operating point does not
+always converge. Both are open in `signoff/pending`.
 
 Rows not yet met, and the parts of the specification not yet built, are
 listed in `signoff/pending` with their reasons. The design notes
