@@ -141,7 +141,8 @@ make balance        # the main job: the balance testbench at the typical corner
 ```
 
 `make test` runs the unit tests of the measurement code alone, and
-`make check` is what CI runs after installing.
+`make check` is what CI runs after installing. A whole CI run took 1006 s
+on 8 cores, from a fresh clone with an empty HOME.
 
 ## Layout of the repository
 
