@@ -212,3 +212,34 @@ Imbalance at the low level, r = 0.7 (function_tt and imbalance rows)
    and more at the VGA), and the half-step residual of the trim (0.64 mV at
    tt, about 0.8 % of the smallest detector amplitude with a follower gain
    of 0.64).
+
+Operating point of the whole channel (noise, power, startup, hd3 and the balance rows)
+   In the last sign-off run (schematic, 2026-12-20) the channel's DC
+   operating point failed at ss_cold in the noise bench, at tt in the power
+   bench, at ff_cold in the start-up bench, at two hd3 corners, and in the
+   loop runs of the balance bench at ff_cold and 6 of 12 mismatch samples.
+   gmin stepping, source stepping and the transient fallback all gave up.
+   What was tried and what it did, each on a single failing deck:
+
+   - The comparator's sample node floated at the operating point. The
+     logic now holds int_rst high outside trim, so the sample switch is
+     closed; the integrator obeys int_rst only while trim is high. This made
+     the hold-mode operating point converge by gmin stepping at tt.
+   - Unknown logic outputs drove the level shifters at half supply; an
+     unknown now reads low (int_rst high).
+   - gmin of 1e-11 instead of 1e-12 converged one hd3 setting that failed.
+   - A forward junction in the photodiode model made it worse, and was
+     taken out again.
+   - ``.nodeset`` on the comparator's latch nodes and larger iteration
+     limits (itl1, gminsteps, srcsteps) did not help.
+
+   The cause is not found yet. Each failing run is listed in
+   ``signoff/pending`` under its row.
+
+Gain range of the VGA at ss_hot (hd3 row)
+   The hd3 row asks for a Reference gain of 1.5. At ss_hot the VGA reaches
+   1.48 at vc = vdd and 1.41 at vmid + 0.5 V (vga_bw bench and the hd3
+   bench's gain table, schematic), so the hd3 bench stops there with a
+   failing run. Its bandwidth at G = 1.39 is 553 MHz there against 600. No
+   attempt has been made yet; more unsteered current or a steeper quad are
+   the candidates.

@@ -79,7 +79,8 @@ The Signal VGA sits at mid gain (1.07). Two matched peak detectors read the
 pulse tops at the upper ends of Rs through high-pass inputs, an integrator
 (tau about 85 ns at tt) drives the Reference VGA's control, and the loop
 settles when both pulse tops are equal. A part of each VGA's current is not
-steered, so its gain stays between 0.58 and 1.57 at any control voltage and
+steered, so its gain stays between 0.58 and 1.57 at any control voltage (vga_bw
+bench at the four corners, schematic) and
 never changes sign.
 
 ## Modes
@@ -158,7 +159,7 @@ on 8 cores, from a fresh clone with an empty HOME.
 
 ## Testbenches
 
-| bench | what it runs | CPU a run at tt |
+| bench | what it runs | CPU a run at tt (`signoff sim` runs while designing, 2026-12-20) |
 |---|---|---|
 | balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7 min |
 | offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 45 s |
