@@ -46,19 +46,22 @@ SEQUENCES = {
 }
 WINDOW_US = 4.0
 
+# The dark detector offset at the operating point, in the trim deck's netlist
+# and in each loop run. One device drawn differently moves it by millivolts.
+DRAW_TOLERANCE_MV = 0.05
 
-def trim_deck(header, netlist):
-    """Trim at 27 C in the dark.
+
+def trim_netlist(header, netlist):
+    """Bias and AGC blocks in the dark, with the taps at the VGA output level.
 
     In the dark, with the Reference VGA held at vmid, the VGA outputs are DC
     levels, and the detectors' high-pass inputs take nothing from them but
     that level. The trim therefore runs on the bias and the AGC blocks alone,
-    with each tap held at the VGA output level behind its sense resistor,
-    which saves most of the run time of the whole channel.
+    which saves most of the run time of the whole channel. Both blocks are
+    expanded first here and in the channel, so they get the same mismatch
+    draws in the trim and in the loop.
     """
-    header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
-    deck = f"""* kernbalance balance: trim at 27 C
-{header}
+    return f"""{header}
 .include {netlist}
 .include circuits/kernbalance.spice
 .include circuits/trim_logic.spice
@@ -89,7 +92,14 @@ rgain gain_src gain_set 10k
 vgain gain_src 0 {{0.55*vdd}}
 vrst rst_src 0 pwl(0 0 100n 0 100.2n {{vdd_logic}})
 rrst rst_src rst_n 500
-bclk clk_src 0 v = {{vdd_logic}} * 0.5 * (1 + tanh(30 * sin(2 * pi * 10meg * time)))
+"""
+
+
+def trim_deck(header, netlist):
+    """Trim at 27 C in the dark."""
+    header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
+    deck = "* kernbalance balance: trim at 27 C\n" + trim_netlist(header, netlist)
+    deck += """bclk clk_src 0 v = {vdd_logic} * 0.5 * (1 + tanh(30 * sin(2 * pi * 10meg * time)))
 rclk clk_src clk 500
 """
     start = "0 0 500n 0 500.2n {vdd_logic} 700n {vdd_logic} 700.2n 0"
@@ -104,6 +114,28 @@ tran 45n {TRIM_STOP_US}u
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt {vectors}
+.endc
+.end
+"""
+    return deck
+
+
+def draws_deck(header, netlist):
+    """The trim deck's netlist at the corner temperature, operating point only.
+
+    The operating point is taken in hold with the logic in reset, as at the
+    start of each loop run, so the dark detector offset here and there differ
+    only if the mismatch draws differ.
+    """
+    deck = "* kernbalance balance: mismatch draws of the trim deck\n" + trim_netlist(header, netlist)
+    deck += "rclk clk_src clk 500\nvclk clk_src 0 0\n"
+    deck += fixed_inputs(agc_hold="{vdd_logic}")
+    deck += """
+.control
+set num_threads=1
+op
+let offset_mv = 1e3 * (v(xtaps.det_r) - v(xtaps.det_s))
+echo "draw_offset_mv = $&offset_mv"
 .endc
 .end
 """
@@ -163,15 +195,16 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
     deck += f"""
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(xdut.op_r) v(xdut.tia_r)
+save v(out_p) v(out_n) v(xdut.op_r) v(xdut.tia_r) v(xdut.xagc.det_r) v(xdut.xagc.det_s)
 tran 2n {stop_us}u
 let outd = v(out_p) - v(out_n)
 let ref_out = v(xdut.op_r)
 let ref_in = v(xdut.tia_r)
+let dark_offset = v(xdut.xagc.det_r) - v(xdut.xagc.det_s)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata loop_{level}.txt outd ref_out ref_in
+wrdata loop_{level}.txt outd ref_out ref_in dark_offset
 .endc
 .end
 """
@@ -183,6 +216,13 @@ def main(levels):
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd_logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+
+    draws_log = run_ngspice(draws_deck(header, netlist), "draws", workdir)
+    match = re.search(r"(?m)^draw_offset_mv = (\S+)", draws_log)
+    if not match:
+        raise RuntimeError("the draws deck printed no offset")
+    draw_trim = float(match.group(1))
+    print(f"draw_offset_trim_mv = {draw_trim:.4f}")
 
     run_ngspice(trim_deck(header, netlist), "trim", workdir)
     _, trim = read_wrdata(workdir / "trim.txt",
@@ -197,7 +237,13 @@ def main(levels):
     worst = {"imbalance": [], "rejection": [], "settle": [], "overshoot": []}
     for level, setting in levels.items():
         run_ngspice(loop_deck(header, netlist, level, setting, code), f"loop_{level}", workdir)
-        t, columns = read_wrdata(workdir / f"loop_{level}.txt", ["outd", "ref_out", "ref_in"])
+        t, columns = read_wrdata(workdir / f"loop_{level}.txt",
+                                 ["outd", "ref_out", "ref_in", "dark_offset"])
+        draw_loop = 1e3 * columns["dark_offset"][0]
+        print(f"draw_offset_{level}_mv = {draw_loop:.4f}")
+        if abs(draw_loop - draw_trim) > DRAW_TOLERANCE_MV:
+            raise RuntimeError(f"the {level} loop run holds other mismatch draws than the trim "
+                               f"(dark offset {draw_loop:.4f} against {draw_trim:.4f} mV)")
         figures = balance_figures(t, columns["outd"], columns["ref_out"], columns["ref_in"],
                                   loop_phases(setting["ratios"], setting["step_us"]),
                                   DEPTH_COMMON, DEPTH_SIGNAL)

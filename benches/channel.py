@@ -4,6 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure.ngspice import check_operating_point
+from measure.waveform import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -39,9 +42,30 @@ def fixed_inputs(**levels):
     return text
 
 
+LOGIC = ROOT / "build/rtl/trim_sar.vvp"
+LOGIC_LINK = "trim_sar.vvp"
+
+
+def link_logic(text, workdir):
+    """Point the co-simulated logic at a lower-case link in the run folder.
+
+    ngspice lowercases the model card of a d_cosim instance, so a compiled
+    logic file whose path holds a capital letter is never found.
+    """
+    link = Path(workdir) / LOGIC_LINK
+    if not link.is_symlink() or link.resolve() != LOGIC.resolve():
+        if link.exists() or link.is_symlink():
+            link.unlink()
+        link.symlink_to(LOGIC)
+    return text.replace(str(LOGIC), LOGIC_LINK)
+
+
 def run_ngspice(deck_text, name, workdir):
     deck = Path(workdir) / f"{name}.sp"
-    deck.write_text(inline_includes(deck_text))
+    text = inline_includes(deck_text)
+    if str(LOGIC) in text:
+        text = link_logic(text, workdir)
+    deck.write_text(text)
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
@@ -49,4 +73,8 @@ def run_ngspice(deck_text, name, workdir):
     text = log.read_text()
     if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted", text):
         raise RuntimeError(f"ngspice failed on {name}; see {log}")
+    try:
+        check_operating_point(text)
+    except MeasureError as error:
+        raise RuntimeError(f"{name}: {error}; see {log}") from error
     return text

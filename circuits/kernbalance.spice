@@ -28,8 +28,15 @@ xw_vint vint vss cparasitic c=20f
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + vdd vdd_logic vss
 
-* bias
+* bias, then the AGC loop
+* The kit draws mismatch in expansion order. These two come first, so the
+* balance bench's trim deck, which holds only them, draws the same devices.
 xbias ibias vmid ib_tia_s ib_tia_r ib_vga_s ib_vga_r ib_sub ib_det ib_int ib_cmp vdd vss bias
+
+xagc op_s op_r vctl gain_set vmid agc_hold range_hi h_rng
++ clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
++ trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ ib_det ib_int ib_cmp vdd vdd_logic vss agc
 
 * front end
 xtia_s in_sig tia_s h_rng ib_tia_s vdd vss tia
@@ -41,12 +48,6 @@ xvga_r tia_r vctl vmid op_r on_r sum_n sum_p ib_vga_r vdd vss vga
 
 * output
 xsub sum_p sum_n out_p out_n ib_sub vdd vss subtractor
-
-* AGC loop and trim
-xagc op_s op_r vctl gain_set vmid agc_hold range_hi h_rng
-+ clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
-+ trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ ib_det ib_int ib_cmp vdd vdd_logic vss agc
 
 * wiring between blocks
 * Estimated from a floorplan with the two paths side by side, about 100 to

@@ -31,3 +31,16 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path} has no column {name}")
         columns[name] = table[:, header.index(name)]
     return table[:, 0], columns
+
+
+def check_operating_point(log_text):
+    """Raise unless ngspice found the operating point by Newton or gmin and source stepping.
+
+    When all of these fail, ngspice quietly takes the end of a short transient
+    as the operating point, which can leave a latch or a loop in a state that
+    no powered-up circuit reaches.
+    """
+    if not log_text or "Circuit:" not in log_text:
+        raise MeasureError("no ngspice log to check")
+    if "Transient op started" in log_text or "Transient op failed" in log_text:
+        raise MeasureError("the operating point needed the transient fallback")
