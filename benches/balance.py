@@ -68,7 +68,7 @@ def trim_netlist(header, netlist):
 .include benches/include/supplies.inc
 
 xbias ibias vmid ib_tia_s ib_tia_r ib_vga_s ib_vga_r ib_sub ib_det ib_int ib_cmp vdd 0 bias
-xtaps tap_s tap_r vctl gain_set vmid agc_hold range_hi h_rng
+xtaps tap_s tap_r tapn_s tapn_r vctl gain_set vmid agc_hold range_hi h_rng
 + clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + ib_det ib_int ib_cmp vdd vdd_logic 0 agc
@@ -86,6 +86,8 @@ xload_rng h_rng 0 cparasitic c=120f
 vtap tap 0 {{0.5*vdd}}
 xrs_s tap tap_s 0 rppd w=4u l=6.769u b=0 m=1
 xrs_r tap tap_r 0 rppd w=4u l=6.769u b=0 m=1
+xrsn_s tap tapn_s 0 rppd w=4u l=6.769u b=0 m=1
+xrsn_r tap tapn_r 0 rppd w=4u l=6.769u b=0 m=1
 
 * controls
 rgain gain_src gain_set 10k
@@ -195,10 +197,12 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
     deck += f"""
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(xdut.op_r) v(xdut.tia_r) v(xdut.xagc.det_r) v(xdut.xagc.det_s)
+save v(out_p) v(out_n) v(xdut.op_r) v(xdut.sum_n) v(xdut.tia_r) v(xdut.xagc.det_r) v(xdut.xagc.det_s)
 tran 2n {stop_us}u
 let outd = v(out_p) - v(out_n)
-let ref_out = v(xdut.op_r)
+* The summing nodes are no virtual ground at 40 MHz, so the Reference
+* VGA's own output is read across its sense resistor.
+let ref_out = v(xdut.op_r) - v(xdut.sum_n)
 let ref_in = v(xdut.tia_r)
 let dark_offset = v(xdut.xagc.det_r) - v(xdut.xagc.det_s)
 set wr_singlescale

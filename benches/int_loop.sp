@@ -23,7 +23,7 @@ vd2 dac2 0 0
 vd1 dac1 0 0
 vd0 dac0 0 0
 vh half 0 0
-xdet tap_s tap_r det_s det_r dac4 dac3 dac2 dac1 dac0 half ibd vdd 0 detpair
+xdet tap_s tap_r tapn_s tapn_r det_s det_r dac4 dac3 dac2 dac1 dac0 half ibd vdd 0 detpair
 
 * integrator in run mode, loop opened between vo and vint
 * The inductor closes the loop at DC only, so the operating point is defined
@@ -41,6 +41,10 @@ vsmp smp 0 {vdd}
 vstb stb 0 0
 xcmp vint smp stb dec ibc vdd 0 latchcomp
 xcg vctl 0 cap_cmim w=8u l=8u
+
+* hold capacitor returns, added last so that every other device keeps its mismatch draw
+xrsn tap tapn_s 0 rppd w=2u l=6.2u b=0 m=1
+xrrn tap tapn_r 0 rppd w=2u l=6.2u b=0 m=1
 
 .control
 set num_threads=1

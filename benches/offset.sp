@@ -30,7 +30,7 @@ xrs tap tap_s 0 rppd w=2u l=6.2u b=0 m=1
 xrr tap tap_r 0 rppd w=2u l=6.2u b=0 m=1
 
 * channel under test
-xdet tap_s tap_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ibd vdd 0 detpair
+xdet tap_s tap_r tapn_s tapn_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ibd vdd 0 detpair
 xint det_s det_r vint vctl gain_set vmid h_rst h_hold h_trim ibi vdd 0 agcint
 xcmp vint h_rst h_stb h_dec ibc vdd 0 latchcomp
 xls l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_half l_rst l_stb l_trim l_hold l_rng
@@ -92,6 +92,10 @@ rci1 ci1_s ci1 1k
 rci2 ci2_s ci2 1k
 rci3 ci3_s ci3 1k
 rci4 ci4_s ci4 1k
+
+* hold capacitor returns, added last so that every other device keeps its mismatch draw
+xrsn tap tapn_s 0 rppd w=2u l=6.2u b=0 m=1
+xrrn tap tapn_r 0 rppd w=2u l=6.2u b=0 m=1
 
 .control
 set num_threads=1

@@ -10,8 +10,6 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 ibias vdd ibias pwl(0 0 1u 20u)
 
 * 100 uA of steady light in each input, on once the supply is up
-* The photodiode model has no forward junction, so light on an unpowered
-* input would pull it below ground without limit.
 vshape shape 0 1
 venv_s env_s 0 pwl(0 0 1u 0 2u 0.1)
 venv_r env_r 0 pwl(0 0 1u 0 2u 0.1)

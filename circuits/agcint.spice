@@ -16,11 +16,13 @@ xw1 nb vss cparasitic c=20f
 
 * integrating network
 * det_r drives the inverting side, so vint falls while det_r is above det_s.
-* With the switch and the detector output, (R1+Rsw+Rdet)*C1 = 85 ns at 27 C.
+* With the switch and the detector output, (R1+Rsw+Rdet)*C1 = 255 ns at 27 C.
+* The detectors read both VGA outputs, which nearly tripled the loop gain,
+* so C1 and C2 grew threefold to keep the loop below the bench's tones.
 xr1 det_r vm1 vss rppd w=1u l=281u b=0 m=1           ; 73k, plus the switch and about 20k out of the detector
-xc1 vn vint cap_cmim w=23.8u l=23.8u                 ; 0.85 pF
+xc1 vn vint cap_cmim w=41.2u l=41.2u                 ; 2.55 pF
 xr2 det_s vm2 vss rppd w=1u l=281u b=0 m=1           ; matched to xr1
-xc2 vp vmid cap_cmim w=23.8u l=23.8u                 ; 0.85 pF, matched to xc1
+xc2 vp vmid cap_cmim w=41.2u l=41.2u                 ; 2.55 pF, matched to xc1
 xw2 vn vss cparasitic c=20f
 xw3 vp vss cparasitic c=20f
 

@@ -1,6 +1,6 @@
 * detpair: matched peak detectors with the 5-bit offset DAC
 
-.subckt detpair tap_s tap_r det_s det_r dac4 dac3 dac2 dac1 dac0 half ib vdd vss
+.subckt detpair tap_s tap_r tapn_s tapn_r det_s det_r dac4 dac3 dac2 dac1 dac0 half ib vdd vss
 
 * bias
 * ib sinks 10 uA. The NMOS diode is 32 DAC units, so one unit is 10u/32.
@@ -56,10 +56,14 @@ xmhr vrr half nh vss sg13_hv_nmos w=2u l=0.5u
 xmhd vref vg nh vss sg13_hv_nmos w=2u l=0.5u
 
 * Signal detector
+* The hold capacitor returns to the complementary VGA output, whose pulses
+* go down while the tap's go up. During a pulse it pulls the follower's
+* source down by the pulse height, so the follower sees about twice the
+* tap's pulse and the peak it stores rises with both.
 xchs tap_s gs cap_cmim w=25u l=25u                 ; 0.94 pF, the gate side takes about 5 % of the swing
 xrhs gs vrs vss rppd w=1u l=192u b=0 m=1           ; 50k, high-pass corner 3.4 MHz
 xmfs vdd gs det_s vss sg13_hv_nmos w=60u l=0.5u ng=6  ; follower, wide for weak inversion at the pulse tops
-xcds det_s vss cap_cmim w=35u l=35u                ; hold, 1.84 pF
+xcds det_s tapn_s cap_cmim w=35u l=35u             ; hold, 1.84 pF, returned to the complementary output
 xmbs det_s nb vss vss sg13_hv_nmos w=1u l=16u m=6  ; bleed 1.9 uA, decay 1 V/us
 xw5 gs vss cparasitic c=20f
 xw6 det_s vss cparasitic c=20f
@@ -68,7 +72,7 @@ xw6 det_s vss cparasitic c=20f
 xchr tap_r gr cap_cmim w=25u l=25u
 xrhr gr vrr vss rppd w=1u l=192u b=0 m=1
 xmfr vdd gr det_r vss sg13_hv_nmos w=60u l=0.5u ng=6
-xcdr det_r vss cap_cmim w=35u l=35u
+xcdr det_r tapn_r cap_cmim w=35u l=35u
 xmbr det_r nb vss vss sg13_hv_nmos w=1u l=16u m=6
 xw7 gr vss cparasitic c=20f
 xw8 det_r vss cparasitic c=20f

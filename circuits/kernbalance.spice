@@ -1,11 +1,11 @@
 * kernbalance channel
 
 * AGC loop and trim: detectors, integrator, comparator, trim logic
-.subckt agc tap_s tap_r vctl gain_set vmid agc_hold range_hi h_rng
+.subckt agc tap_s tap_r tapn_s tapn_r vctl gain_set vmid agc_hold range_hi h_rng
 + clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + ib_det ib_int ib_cmp vdd vdd_logic vss
-xdet tap_s tap_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ib_det vdd vss detpair
+xdet tap_s tap_r tapn_s tapn_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ib_det vdd vss detpair
 xint det_s det_r vint vctl gain_set vmid h_rst h_hold h_trim ib_int vdd vss agcint
 xcmp vint h_rst h_stb h_dec ib_cmp vdd vss latchcomp
 
@@ -33,7 +33,7 @@ xw_vint vint vss cparasitic c=20f
 * balance bench's trim deck, which holds only them, draws the same devices.
 xbias ibias vmid ib_tia_s ib_tia_r ib_vga_s ib_vga_r ib_sub ib_det ib_int ib_cmp vdd vss bias
 
-xagc op_s op_r vctl gain_set vmid agc_hold range_hi h_rng
+xagc op_s op_r on_s on_r vctl gain_set vmid agc_hold range_hi h_rng
 + clk rst_n trim_start code_in4 code_in3 code_in2 code_in1 code_in0 code_load
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + ib_det ib_int ib_cmp vdd vdd_logic vss agc

@@ -3,8 +3,8 @@
 Both inputs carry a common 1 MHz modulation and the Signal input alone a 2 MHz
 one. The 1 MHz residual at the output, relative to the Signal path's own
 response (the 2 MHz tone scaled by the two modulation depths), is the
-imbalance. The Reference path gain is followed pulse by pulse as the ratio of
-the Reference VGA output's pulse top to that of its input, so the common
+imbalance. The Reference path gain is followed period by period as the ratio of the
+40 MHz amplitudes at the Reference VGA's output and input, so the common
 modulation drops out of the settling figure.
 """
 
@@ -12,13 +12,14 @@ import math
 
 import numpy as np
 
-from .waveform import MeasureError, pulse_amplitudes, settling, tone_amplitudes
+from .waveform import MeasureError, moving_average, period_fundamentals, settling, tone_amplitudes
 
 PERIOD = 25e-9
 COMMON_HZ = 1e6
 SIGNAL_HZ = 2e6
 SETTLE_BAND = 0.02
 FINAL_SPAN = 1e-6
+TONE_CYCLE = 1 / COMMON_HZ
 
 
 def imbalance_pct(t, out, window, depth_common, depth_signal):
@@ -29,11 +30,17 @@ def imbalance_pct(t, out, window, depth_common, depth_signal):
 
 
 def reference_gain(t, ref_out, ref_in, t_start, t_stop):
-    centres, top_out = pulse_amplitudes(t, ref_out, PERIOD, t_start, t_stop)
-    _, top_in = pulse_amplitudes(t, ref_in, PERIOD, t_start, t_stop)
-    if np.any(top_in <= 0):
+    """Reference VGA gain at 40 MHz, period by period, averaged over one common-tone cycle.
+
+    The bench's own tones ripple the gain at 1 and 2 MHz by about 1 %, which
+    is no part of the loop's settling. A centred average over one cycle of the
+    common tone removes both and delays the trace by nothing.
+    """
+    centres, fund_out = period_fundamentals(t, ref_out, PERIOD, t_start, t_stop)
+    _, fund_in = period_fundamentals(t, ref_in, PERIOD, t_start, t_stop)
+    if np.any(fund_in <= 1e-6 * np.max(np.abs(ref_in))):
         raise MeasureError("no pulses at the Reference VGA input")
-    return centres, top_out / top_in
+    return moving_average(centres, fund_out / fund_in, TONE_CYCLE)
 
 
 def balance_figures(t, out, ref_out, ref_in, phases, depth_common, depth_signal):
@@ -51,7 +58,7 @@ def balance_figures(t, out, ref_out, ref_in, phases, depth_common, depth_signal)
         if phase["kind"] != "step":
             raise MeasureError(f"unknown phase kind {phase['kind']}")
         figures["imbalance"].append(value)
-        first = phase["t_step"] - FINAL_SPAN
+        first = phase["t_step"] - FINAL_SPAN - TONE_CYCLE
         centres, gain = reference_gain(t, ref_out, ref_in, first, phase["t_end"])
         settle, _, overshoot = settling(centres, gain, phase["t_step"], phase["t_end"],
                                         SETTLE_BAND, FINAL_SPAN)

@@ -88,6 +88,46 @@ def pulse_amplitudes(t, y, period, t_start, t_stop):
     return centres, tops - means
 
 
+def period_fundamentals(t, y, period, t_start, t_stop, points=256):
+    """Amplitude of the component at 1/period within each whole period of the window.
+
+    The trace is resampled as the simulator interpolates it, piecewise
+    linearly, so the figure does not depend on where the solver put its time
+    points, as a pulse top read from those points would.
+    """
+    t, y = check_trace(t, y)
+    count = int(np.floor((t_stop - t_start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("window shorter than one period")
+    if t_start < t[0] - 1e-15 or t_start + count * period > t[-1] + 1e-15:
+        raise MeasureError("window runs outside the trace")
+    phase = (np.arange(points) + 0.5) / points
+    grid = t_start + period * (np.arange(count)[:, None] + phase[None, :])
+    samples = np.interp(grid, t, y)
+    rotation = np.exp(-2j * np.pi * phase)
+    amplitudes = 2 * np.abs(samples @ rotation) / points
+    return t_start + period * (np.arange(count) + 0.5), amplitudes
+
+
+def moving_average(t, y, span):
+    """Centred boxcar average of an evenly sampled trace over span.
+
+    Only the points whose whole window lies inside the trace are returned. A
+    span of whole cycles of a tone removes that tone and its harmonics.
+    """
+    t, y = check_trace(t, y)
+    steps = np.diff(t)
+    if t.size < 3 or np.ptp(steps) > 1e-6 * steps.mean():
+        raise MeasureError("moving average needs an evenly sampled trace")
+    width = int(round(span / steps.mean()))
+    if width < 1 or width > t.size:
+        raise MeasureError("moving average span does not fit the trace")
+    sums = np.concatenate(([0.0], np.cumsum(y)))
+    averaged = (sums[width:] - sums[:-width]) / width
+    centres = 0.5 * (t[width - 1:] + t[:t.size - width + 1])
+    return centres, averaged
+
+
 def settling(t, g, t_step, t_end, tolerance, final_span):
     """Time after t_step from which g stays within tolerance (a fraction) of its final value.
 

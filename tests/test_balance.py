@@ -6,7 +6,7 @@ from measure.waveform import MeasureError
 from tests.test_waveform import PERIOD, pulse_train, uneven_time
 
 
-def loop_run(imbalance, tau=0.8e-6, ratios=(1.3,), start_imbalance=0.001):
+def loop_run(imbalance, tau=0.8e-6, ratios=(1.3,), start_imbalance=0.001, ripple=0.0):
     """A made-up loop run: Reference gain settling after each step, and an output
     whose 1 MHz residual is the imbalance asked for in each window."""
     stop = 6e-6 + 9e-6 * len(ratios)
@@ -21,6 +21,7 @@ def loop_run(imbalance, tau=0.8e-6, ratios=(1.3,), start_imbalance=0.001):
         gain[later] = after + (level - after) * np.exp(-(t[later] - t_step) / tau)
         residual[later] = imbalance[k]
         level = after
+    gain *= 1 + ripple * (np.sin(2 * np.pi * 1e6 * t) + np.sin(2 * np.pi * 2e6 * t + 0.5))
     common = 0.05 * np.sin(2 * np.pi * 1e6 * t)
     signal = 0.05 * np.sin(2 * np.pi * 2e6 * t)
     ref_in = 0.1 * (1 + common) * pulse_train(t) + 1.2
@@ -42,6 +43,23 @@ def test_known_imbalance_and_settling():
     expected = [0.8e-6 * np.log(0.3 / (0.02 * 1.3)), 0.8e-6 * np.log(0.6 / (0.02 * 0.7))]
     assert figures["settle"] == pytest.approx(expected, abs=0.06e-6)
     assert max(figures["overshoot"]) < 1.0
+
+
+def smoothed(tau, span=1e-6):
+    """How much later a centred boxcar of span lets a decaying exponential into its band."""
+    return tau * np.log(np.sinh(span / (2 * tau)) * 2 * tau / span)
+
+
+def test_tone_ripple_does_not_move_settling():
+    tau = 0.5e-6
+    t, out, ref_out, ref_in, phases = loop_run([0.01], tau=tau)
+    clean = balance_figures(t, out, ref_out, ref_in, phases, 0.05, 0.05)
+    t, out, ref_out, ref_in, phases = loop_run([0.01], tau=tau, ripple=0.012)
+    rippled = balance_figures(t, out, ref_out, ref_in, phases, 0.05, 0.05)
+    expected = tau * np.log(0.3 / (0.02 * 1.3)) + smoothed(tau)
+    assert clean["settle"][0] == pytest.approx(expected, abs=0.05e-6)
+    assert rippled["settle"][0] == pytest.approx(clean["settle"][0], abs=0.05e-6)
+    assert rippled["overshoot"][0] < 0.01
 
 
 def test_slow_loop_fails_settling():

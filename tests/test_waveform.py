@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasureError, nodes_settle, period_means, pulse_amplitudes, settling,
-                              tone_amplitudes)
+from measure.waveform import (MeasureError, moving_average, nodes_settle, period_fundamentals, period_means,
+                              pulse_amplitudes, settling, tone_amplitudes)
 
 PERIOD = 25e-9
 
@@ -150,3 +150,56 @@ def test_nodes_settle_garbled():
     t = np.linspace(0, 60e-6, 11)
     with pytest.raises(MeasureError):
         nodes_settle(t, {"a": np.ones(10)}, 0.01, 10e-6)
+
+
+def test_period_fundamental_of_a_sine():
+    t = uneven_time(1e-6)
+    y = 0.3 * np.sin(2 * np.pi * 40e6 * t + 0.4) + 1.2
+    _, amplitudes = period_fundamentals(t, y, PERIOD, 0.0, 1e-6)
+    assert np.allclose(amplitudes, 0.3, rtol=2e-3)
+
+
+def test_period_fundamental_of_the_pulse_train():
+    # A sin^2 pulse of width w in period T has its fundamental at
+    # 2 * sinc(w/T) / (1 - (w/T)^2) times its mean (a raised-cosine spectrum).
+    t = uneven_time(1e-6)
+    ratio = 6e-9 / PERIOD
+    expected = 2 * np.sinc(ratio) / (1 - ratio ** 2)
+    _, amplitudes = period_fundamentals(t, 0.05 * pulse_train(t) + 1.6, PERIOD, 0.0, 1e-6)
+    assert np.allclose(amplitudes, 0.05 * expected, rtol=5e-3)
+
+
+def test_period_fundamental_follows_an_amplitude_step():
+    t = uneven_time(1e-6)
+    y = np.where(t < 0.5e-6, 1.0, 1.3) * pulse_train(t)
+    centres, amplitudes = period_fundamentals(t, y, PERIOD, 0.0, 1e-6)
+    assert amplitudes[centres > 0.5e-6].mean() / amplitudes[centres < 0.5e-6].mean() == pytest.approx(1.3, rel=1e-3)
+
+
+def test_period_fundamental_window_outside_fails():
+    t = uneven_time(1e-6)
+    with pytest.raises(MeasureError):
+        period_fundamentals(t, pulse_train(t), PERIOD, 0.5e-6, 2e-6)
+
+
+def test_moving_average_removes_both_tones():
+    t = np.arange(0, 6e-6, PERIOD)
+    y = 0.76 + 0.01 * np.sin(2 * np.pi * 1e6 * t) + 0.008 * np.sin(2 * np.pi * 2e6 * t + 1.0)
+    centres, averaged = moving_average(t, y, 1e-6)
+    assert np.allclose(averaged, 0.76, atol=2e-5)
+    assert centres[0] == pytest.approx(0.5e-6 - PERIOD / 2, abs=1e-12)
+
+
+def test_moving_average_of_a_ramp_has_no_delay():
+    t = np.arange(0, 6e-6, PERIOD)
+    centres, averaged = moving_average(t, 2e5 * t, 1e-6)
+    assert np.allclose(averaged, 2e5 * centres, rtol=1e-9)
+
+
+def test_moving_average_needs_even_samples_and_a_fitting_span():
+    t = uneven_time(2e-6)
+    with pytest.raises(MeasureError):
+        moving_average(t, np.ones_like(t), 1e-6)
+    even = np.arange(0, 2e-6, PERIOD)
+    with pytest.raises(MeasureError):
+        moving_average(even, np.ones_like(even), 3e-6)

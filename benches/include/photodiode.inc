@@ -9,4 +9,6 @@ cj jn 0 5p
 dj 0 jn photodiode_junction
 rs jn k 20
 .ends photodiode
-.model photodiode_junction d is=10f n=1.05 rs=20
+* The diode's own 10 fF keeps the solver's time step up while the light
+* ramps with the supply; without it the start-up run stalled at ff_cold.
+.model photodiode_junction d is=10f n=1.05 cjo=10f
