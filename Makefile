@@ -46,6 +46,10 @@ review-r5: rtl
 review-r7: rtl
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml vga_bw --corner $$corner; done
 
+# VGA pulse top against the 1 MHz envelope, recorded in doc/notes.rst
+vga-pulse: rtl
+	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml vga_pulse --corner $$corner; done
+
 review-c4: rtl
 	$(SIGNOFF) sim signoff/kernbalance.toml balance_switch --corner tt
 

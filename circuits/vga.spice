@@ -67,7 +67,16 @@ xckp gp1 tp cap_cmim w=14.14u l=14.14u ; 0.3 pF for the PMOS tail node
 * high-frequency degeneration bypass
 xcxn sn1 sn2 cap_cmim w=20.00u l=20.00u ; 0.6 pF across 2 x 140 ohm
 xcxp sp1 sp2 cap_cmim w=15.28u l=15.28u ; 0.35 pF with 2 x 250 ohm
-xcxt st1 st2 cap_cmim w=40.82u l=40.82u ; 2.5 pF, also covers the mirror pole of the steered path
+
+* steered share equalisation
+* The steered share reaches the outputs through the x2 mirrors and the quad, which
+* cost it about 13 deg and 2 % against the straight share at 200 MHz. Any difference
+* between the two shapes turns into a gain-dependent response. xcxt gives the
+* steered pair just enough lead that the in-phase part of its response tracks the
+* straight share's to 200 MHz at every corner (2.5 pF overshot by 25 %). xcff feeds
+* the input past the mirror into q1, which lifts the bandwidth at high gain.
+xcxt st1 st2 cap_cmim w=26.71u l=26.71u ; 1.07 pF across 2 x 150 ohm, tuned on vga_bw shape at all corners
+xcff in q1 cap_cmim w=23.09u l=23.09u ; 0.8 pF, 1.39 keeps 830 MHz; from in so gn1 sees no extra divider
 
 * straight NMOS pair
 xn1 on gn1 sn1 vss sg13_hv_nmos w=280u l=0.45u ng=28 m=1 ; 1.25 mA, Vov about 0.17 V
@@ -82,10 +91,10 @@ xrdp1 tp sp1 vss rppd w=4.00u l=3.846u b=0 m=1 ; 250 ohm, 0.18 V drop
 xrdp2 tp sp2 vss rppd w=4.00u l=3.846u b=0 m=1
 
 * steered NMOS pair and x2 mirrors
-xm1 md1 gn1 st1 vss sg13_hv_nmos w=30u l=0.45u ng=3 m=1 ; 0.3 mA, lightly degenerated: its distortion only shows off mid gain
-xm2 md2 gn2 st2 vss sg13_hv_nmos w=30u l=0.45u ng=3 m=1
-xrdt1 st1 tnt vss rppd w=2.00u l=1.538u b=0 m=1 ; 200 ohm
-xrdt2 st2 tnt vss rppd w=2.00u l=1.538u b=0 m=1
+xm1 md1 gn1 st1 vss sg13_hv_nmos w=50u l=0.45u ng=5 m=1 ; 0.3 mA, lightly degenerated: its distortion only shows off mid gain
+xm2 md2 gn2 st2 vss sg13_hv_nmos w=50u l=0.45u ng=5 m=1
+xrdt1 st1 tnt vss rppd w=2.00u l=1.154u b=0 m=1 ; 150 ohm, with 50u the steered Gm reaches a gain of 1.57 at ss_hot
+xrdt2 st2 tnt vss rppd w=2.00u l=1.154u b=0 m=1
 xrmd1 vdd ms1 vss rppd w=2.00u l=0.769u b=0 m=1 ; 100 ohm
 xpmd1 md1 md1 ms1 vdd sg13_hv_pmos w=20u l=0.4u ng=2 m=1 ; mirror diode, 20/0.4 for speed
 xrmo1 vdd mo1 vss rppd w=2.60u l=0.500u b=0 m=1 ; 50 ohm
@@ -138,7 +147,7 @@ xoma oad oad vdd vdd sg13_hv_pmos w=4u l=1.0u ng=1 m=1
 xomb trim oad vdd vdd sg13_hv_pmos w=4u l=1.0u ng=1 m=1
 xot ot nb ots vss sg13_hv_nmos w=1u l=1.0u ng=1 m=1 ; 5 uA tail keeps the servo slow
 xrot ots vss vss rppd w=1.00u l=38.462u b=0 m=1
-xccomp trim vss cap_cmim w=57.74u l=57.74u ; 5 pF, servo crossover below 1 MHz
+xccomp trim vss cap_cmim w=115.5u l=115.5u ; 20 pF, servo crossover well below 1 MHz so it leaves the 1 MHz gain alone
 
 * estimated wire loads
 xwop op vss cparasitic c=20f

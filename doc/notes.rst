@@ -70,6 +70,48 @@ Trend removal next to a large tone
    unit test with a 25:1 tone ratio). The line is now fitted together with
    both tones and only the line is removed.
 
+Trim and loop on different mismatch draws
+   The kit draws every device's mismatch when the netlist is expanded, in
+   expansion order, under the run's seed. The balance bench trims on the
+   bias and AGC blocks alone and runs the loop on the whole channel, and in
+   the channel the TIAs, VGAs and subtractor were expanded first, so the
+   trimmed code belonged to another detector pair than the loop's. The
+   bias block and the AGC loop now come first in the channel, ahead of
+   every other kit device, and the trim deck holds nothing before them.
+   The bench prints the dark detector offset at the operating point (hold,
+   logic in reset) of a deck with the trim deck's netlist at the corner
+   temperature and of each loop run, and fails when the two differ by more
+   than 0.05 mV. At tt (balance bench, ``signoff sim``, 2026-12-21) they
+   agree to 0.1 uV in the nominal run and in the three samples (-26.15 to
+   -20.62 mV). With the old order the same samples read -25.44 against
+   -25.20 mV, -20.62 against -23.50 mV and -26.15 against -16.68 mV, and
+   the bench failed each run as it should. With the draws shared, rejection
+   over the samples rose from 29.8 to 39.5 dB to 44.4 to 56.6 dB.
+
+Reference gain rippled with the bench's own tones
+   Once the loop was faster, the Reference gain read pulse by pulse from
+   its pulse tops rippled by about 1 % at 1 and 2 MHz, and settling read
+   6.5 us (never within 2 %) although the gain reached its new value within
+   1.5 us. Two things added up. The pulse tops were read on the solver's
+   time points, and the Reference tap holds the summing node's voltage,
+   which is no virtual ground at 40 MHz and carries the Signal path's
+   pulses during a step. The gain is now the ratio of the 40 MHz amplitudes
+   across the Reference sense resistor and at the VGA input, period by
+   period on the interpolated trace, and a centred average over one cycle
+   of the common tone removes the bench's tones. For a first-order step
+   that average delays the band crossing by tau*ln(sinh(x)/x) with
+   x = 0.5 us/tau, 0.05 us for tau = 0.5 us. A ringing loop faster than
+   1 MHz would be partly hidden by it, so the overshoot figure is read on
+   the same trace and a loop this fast must also be checked on its raw
+   trace.
+
+Operating point needing the transient fallback
+   ngspice takes the end of a short transient as the operating point when
+   gmin and source stepping fail, without an error. Every channel deck
+   (noise, power, startup) now runs ``benches/op_check.py`` after it, and
+   the script benches check each of their ngspice runs, so a run whose
+   operating point needed the fallback fails.
+
 TIA
 ---
 
@@ -134,6 +176,83 @@ Noise and compression, first cut
    channel noise row still passes (noise bench, all corners), and the
    compression is a suspect in the imbalance miss below.
 
+Response shape against gain (review finding V3)
+   The steered share reached the outputs through a 2.5 pF degeneration
+   bypass, a x2 PMOS mirror and the quad, the straight share went straight
+   to the outputs. Relative to 1 MHz, the response at gain 0.75 fell 9.5 %
+   below the one at 1.07 by 200 MHz, and the one at 1.39 rose 5.2 % above it
+   (vga_bw, tt, first cut). The bypass peaked the steered pair by 29 % at
+   200 MHz, while the mirror (its diode has only 0.9 mS) and the quad cost
+   the steered share about 13 deg there. A lead network cannot cancel a
+   delay-like lag in magnitude and phase at once, so we match the in-phase
+   part, which sets the magnitude: the bypass is now 1.07 pF across
+   2 x 150 ohm. The shape figure is 0.43 % at tt, 0.47 % at ss_hot, 0.52 % at
+   ss_cold and 0.43 % at ff_cold against 0.5 % (vga_bw, schematic), so
+   ss_cold still misses by 0.02 %. The phase difference stays at 0.8 to
+   0.9 deg at 40 MHz and up to 5.6 deg at 200 MHz, nearly a pure delay. A
+   smaller degeneration with a larger bypass spreads less over the corners
+   but peaks near 120 MHz, and a larger one spreads more, because the cold
+   corners boost most.
+
+Gain range and bandwidth at ss_hot (review finding V6)
+   The steered pair is now 50/0.45 with 150 ohm instead of 30/0.45 with
+   200 ohm, which takes the top gain at ss_hot from 1.48 to 1.57. The
+   mirror and quad poles of the steered share then held the bandwidth at
+   1.39 near 550 MHz at ss_hot. 0.8 pF from in to the quad's source node
+   carries the high frequencies past the mirror, and the bandwidth at 1.39
+   is 823 to 992 MHz over the corners. Taken from gn1, the same capacitor
+   formed a divider with the coupling capacitor and lowered the mid gain
+   by 3.4 %. From in it adds 0.8 pF to the TIA load, and the TIA loop kept
+   85 deg of phase margin with 1.8 pF (scratch tia_loop runs at tt and
+   ss_hot).
+
+Servo at 1 MHz
+   The shape figures are relative to 1 MHz, where the DC servo still moved
+   the gain by about 0.3 % differently at each gain. Its capacitor is now
+   20 pF, which halves that.
+
+Channel operating point with a narrower steered pair
+   A steered pair of 40/0.45 with 125 ohm gave the same shape and range, but
+   the whole channel's operating point then failed in the noise deck at
+   ff_cold (gmin stepping, source stepping and the transient fallback, a
+   singular matrix at the servo pair). The 50/0.45 pair converged in every
+   channel run made. This is the fragile operating point listed under
+   Channel.
+
+Noise after the shape repair
+   The wider steered pair loads gn1 with about 40 fF more, which costs
+   0.36 % of mid gain through the coupling capacitor. The noise row reads
+   4.977 pA/rtHz at ff_cold (4.949 before) and 4.561 at tt (4.558), against
+   5.0.
+
+Pulse top against the envelope (vga_pulse)
+   The vga_pulse bench drives five TIA and VGA pairs at gains 0.7, 0.75,
+   1.07, 1.39 and 1.5 from one modulated pulse train. At the project's
+   reltol of 1e-3 the 1 MHz envelope read 2.4 % low and the gain-to-gain
+   figures moved by 0.3 % with the time step, so the bench runs at
+   reltol 1e-4 with 0.5 ns steps. That costs about 14 minutes of CPU at tt
+   against the 2 minutes aimed for. At 50 uA in the low range every gain
+   stays within 0.18 % of 1.07 at tt, but the figure grows with the swing,
+   and the worst case is 100 uA in the low range at gain 0.7 at every
+   corner (make vga-pulse, schematic):
+
+   ======== ================= ============= =============
+   corner   top_ratio_dev_pct gain 0.7      gain 1.5
+   ======== ================= ============= =============
+   tt       1.16 %            +1.16 %       -0.54 %
+   ss_hot   1.27 %            +1.27 %       -0.45 %
+   ss_cold  1.10 %            +1.10 %       -0.51 %
+   ff_cold  1.15 %            +1.15 %       -0.37 %
+   ======== ================= ============= =============
+
+   The AC shape cannot explain this, so it is the steered pair's own
+   compression: at low gain its share is subtracted, so the top expands,
+   and at high gain it is added and compresses. The wider steered pair has
+   less overdrive than the first cut's, which made this worse, and HD3 at
+   tt went from -65 to -53 dBc with it (hd3 bench). More steered current or
+   more degeneration at the same range are the candidates; the power budget
+   leaves about 0.3 mA.
+
 Subtractor
 ----------
 
@@ -184,6 +303,43 @@ Follower gain
    0.66 (scratch runs at each corner), against 0.85. The loop is therefore
    about 1.3 times slower than planned. tau_int was kept at 85 ns.
 
+Detector swing at the low level
+   The det_swing bench holds both VGAs at gain 1.07 in the low range and
+   lights both inputs with 45 and then 50 uA. At tt (schematic, 2026-12-21)
+   the detectors moved by only 33.9 mV between dark and 50 uA, and by 64.5
+   mV for a relative change of one in amplitude (gain_s_mv), against a tap
+   top of 117 mV. ss_cold read 30.8 and 62.9 mV. ss_hot read 19.7 and
+   18.1 mV, a gain below the swing that is not understood yet.
+   The follower must return the bleed's charge in the few nanoseconds
+   around each pulse top, so its source sits about n*kT/q*ln(T/t_on) below
+   the top (70 to 80 mV here). That shift does not depend on the bleed
+   current, and a 120 mV pulse is only three to four times n*kT/q.
+
+   Scratch runs of the detector pair alone, driven by the channel's tap
+   waveform at tt, showed what does not help. A PMOS follower in its own
+   well on the valleys of the complementary output gave 34.7 and 69 mV,
+   so the body effect was not the limit. Scaling the hold capacitor and
+   the bleed together (0.3 to 5 V/us of decay) gave 19 to 38 and 43 to 72
+   mV, and follower widths from 5 to 80 um gave no more. A tap top 1.5
+   times larger gave 67 and 115 mV, twice as large 105 and 162 mV.
+
+   Returning each hold capacitor to the complementary VGA output (on_s,
+   on_r) instead of vss pulls the follower's source down by the pulse
+   while its gate goes up, so the follower sees both outputs. In a scratch
+   run of the whole channel (with ``rshunt=1e12``) this gave 121, 91, 110 and 142 mV of swing
+   (tt, ss_hot, ss_cold, ff_cold) and 173, 144, 171 and 185 mV of gain,
+   with the DAC, the dark offsets and the trim unchanged (offset bench,
+   tt samples 9 and 15, the same figures to 0.01 mV). The hold capacitor
+   and the bleed stay as they are, so the hold node still decays at about
+   1 V/us, but the bench's droop figure then also reads the complementary
+   output's tail (about 6 V/us). Each detector now has a second tap (tapn)
+   on the complementary output, and the loop gain rose by about 2.7 times.
+
+   Without ``rshunt=1e12`` in the options, ff_cold stops at the channel's
+   operating point in this bench, as in the other channel benches. With it
+   ff_cold read 41.7 and 69.9 mV, and at tt the swing moved by 0.2 mV and
+   the gain by 1.2 mV, which is the solver's noise on a 7 mV step.
+
 Unknown logic outputs at the operating point
    The output bridges of the co-simulated logic drove an unknown output at
    half the logic supply, which biased every level shifter halfway, and the
@@ -233,13 +389,44 @@ Operating point of the whole channel (noise, power, startup, hd3 and the balance
    - ``.nodeset`` on the comparator's latch nodes and larger iteration
      limits (itl1, gminsteps, srcsteps) did not help.
 
-   The cause is not found yet. Each failing run is listed in
-   ``signoff/pending`` under its row.
+   Later runs (power bench at tt and ss_cold, op analysis alone, 2026-12-21)
+   showed the failure to be fragile rather than one defect. Pinning any
+   single node to the value it has in the solution (the range shifter's
+   output, the hold shifter's output, vmid), or 100 MOhm from the range
+   shifter's output to ground, each made gmin stepping converge, and at
+   ss_cold the dark channel failed as well. The OSDI resistor models
+   reported Newton steps far beyond their vmax during the failing runs. A
+   photodiode junction alone did not help. ``.option rshunt=1e12`` made
+   every case converge by gmin stepping, with and without the junction, so
+   it stays in the options. It puts 1 pA/V on every node, 0.13 uV across
+   the integrator's 73 kOhm. The balance bench at tt on the first cut
+   without and with it (2026-12-21) read trim code 15 both times, imbalance
+   2.894 and 2.852 %, rejection 49.82 and 49.83 dB at the low level and
+   46.52 and 46.79 dB at the high level, 1.234 and 1.203 % at the high
+   level, and overshoot 5.58 and 5.75 %. Settling at the low level read
+   4.84 and 2.86 us, because the pulse-top gain of that run rippled along
+   the edge of the 2 % band (see "Reference gain rippled with the bench's
+   own tones"); these differences are the solver's, not the 1 pA/V.
+
+   The photodiode model now has its junction (anode at ground) behind the
+   20 Ohm. With it the start-up run at ff_cold stopped at 1.3 us with a
+   time step too small on the junction, and a run with a 10 ns maximum step
+   passed. A junction capacitance of 10 fF in the diode model lets the run
+   pass with its 20 ns step.
+
+Loop speed after the detector repair
+   With the hold capacitors on the complementary outputs and tau_int still
+   85 ns, the balance bench at tt (2026-12-21, first-cut VGA) reached its
+   new gain within about 0.6 us but overshot by 15 % and rippled with the
+   bench's tones. Tripling C1 and C2 (2.55 pF, tau_int about 255 ns) gave
+   settling of 1.38 and 1.25 us at the low and high level, overshoot below
+   0.1 %, and 1.40 to 1.75 us over three samples. The integrator's phase
+   margin (int_loop bench) is 59.6 deg at tt, 57.8 at ff_cold and 61.6 at
+   ss_hot.
 
 Gain range of the VGA at ss_hot (hd3 row)
-   The hd3 row asks for a Reference gain of 1.5. At ss_hot the VGA reaches
-   1.48 at vc = vdd and 1.41 at vmid + 0.5 V (vga_bw bench and the hd3
-   bench's gain table, schematic), so the hd3 bench stops there with a
-   failing run. Its bandwidth at G = 1.39 is 553 MHz there against 600. No
-   attempt has been made yet; more unsteered current or a steeper quad are
-   the candidates.
+   The hd3 row asks for a Reference gain of 1.5. With the first-cut VGA,
+   ss_hot reached only 1.48 at vc = vdd (vga_bw bench and the hd3 bench's
+   gain table), so the hd3 bench stopped there with a failing run. The
+   wider steered pair (see VGA, "Gain range and bandwidth at ss_hot")
+   reaches 1.57 there.
