@@ -18,8 +18,8 @@ TONE_HZ = 5e6
 GAINS = [0.7, 1.5]
 OUT_PEAK_V = 0.5
 DC_MA = 0.1
-SETTINGS = 9
-SPAN_V = 0.6
+SETTINGS = 13
+SPAN_V = 0.9
 
 
 def held(header, netlist, title, light):
