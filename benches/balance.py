@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.channel import channel, fixed_inputs, run_ngspice  # noqa: E402
+from benches.channel import TimestepError, channel, fixed_inputs, run_ngspice  # noqa: E402
 from measure.balance import balance_figures  # noqa: E402
 from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
@@ -21,6 +21,13 @@ DEPTH_SIGNAL = 0.01
 HOLD_US = 0.3
 START_WINDOW_US = (0.5, 4.5)
 TRIM_STOP_US = 50.0
+
+# The trim deck's largest time steps, tried in turn. At ff_cold sample 1 the
+# transient stopped with its time step too small at 45 ns and passed at
+# 40 ns; the logic's bridge edges make such stalls depend on where the
+# steps fall.
+TRIM_STEPS_NS = (45, 40, 35)
+LOOP_STEPS_NS = (2, 1.5)
 
 # Reference current, range and the ratio steps of each level. At the low
 # level the weakest input (Signal at r = 0.7) carries 50 uA; at the high level
@@ -97,7 +104,7 @@ rrst rst_src rst_n 500
 """
 
 
-def trim_deck(header, netlist):
+def trim_deck(header, netlist, step_ns=TRIM_STEPS_NS[0]):
     """Trim at 27 C in the dark."""
     header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
     deck = "* kernbalance balance: trim at 27 C\n" + trim_netlist(header, netlist)
@@ -112,7 +119,7 @@ rclk clk_src clk 500
 .control
 set num_threads=1
 save {vectors}
-tran 45n {TRIM_STOP_US}u
+tran {step_ns}n {TRIM_STOP_US}u
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt {vectors}
@@ -167,7 +174,7 @@ def loop_phases(ratios, step_us):
     return phases
 
 
-def loop_deck(header, netlist, level, setting, code):
+def loop_deck(header, netlist, level, setting, code, step_ns=LOOP_STEPS_NS[0]):
     stop_us = START_WINDOW_US[1] + setting["step_us"] * len(setting["ratios"])
     iref = setting["iref_ua"] * 1e-3
     deck = f"* kernbalance balance: AGC loop, {level} level\n" + channel(header, netlist)
@@ -198,7 +205,7 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(xdut.op_r) v(xdut.sum_n) v(xdut.tia_r) v(xdut.xagc.det_r) v(xdut.xagc.det_s)
-tran 2n {stop_us}u
+tran {step_ns}n {stop_us}u
 let outd = v(out_p) - v(out_n)
 * The summing nodes are no virtual ground at 40 MHz, so the Reference
 * VGA's own output is read across its sense resistor.
@@ -228,7 +235,15 @@ def main(levels):
     draw_trim = float(match.group(1))
     print(f"draw_offset_trim_mv = {draw_trim:.4f}")
 
-    run_ngspice(trim_deck(header, netlist), "trim", workdir)
+    for step_ns in TRIM_STEPS_NS:
+        try:
+            run_ngspice(trim_deck(header, netlist, step_ns), "trim", workdir)
+            break
+        except TimestepError as error:
+            print(f"balance: {error}", file=sys.stderr)
+    else:
+        raise RuntimeError("the trim stalled at every time step tried")
+    print(f"trim_step_ns = {step_ns}")
     _, trim = read_wrdata(workdir / "trim.txt",
                           ["v(trim_done)", "v(trim_error)"] + [f"v(trim_code{b})" for b in range(5)])
     bits = {name: value[-1] > vdd_logic / 2 for name, value in trim.items()}
@@ -240,7 +255,15 @@ def main(levels):
 
     worst = {"imbalance": [], "rejection": [], "settle": [], "overshoot": []}
     for level, setting in levels.items():
-        run_ngspice(loop_deck(header, netlist, level, setting, code), f"loop_{level}", workdir)
+        for step_ns in LOOP_STEPS_NS:
+            try:
+                run_ngspice(loop_deck(header, netlist, level, setting, code, step_ns),
+                            f"loop_{level}", workdir)
+                break
+            except TimestepError as error:
+                print(f"balance: {error}", file=sys.stderr)
+        else:
+            raise RuntimeError(f"the {level} loop run stalled at every time step tried")
         t, columns = read_wrdata(workdir / f"loop_{level}.txt",
                                  ["outd", "ref_out", "ref_in", "dark_offset"])
         draw_loop = 1e3 * columns["dark_offset"][0]

@@ -60,6 +60,10 @@ def link_logic(text, workdir):
     return text.replace(str(LOGIC), LOGIC_LINK)
 
 
+class TimestepError(RuntimeError):
+    """ngspice gave up on a transient with its time step too small."""
+
+
 def run_ngspice(deck_text, name, workdir):
     deck = Path(workdir) / f"{name}.sp"
     text = inline_includes(deck_text)
@@ -71,6 +75,8 @@ def run_ngspice(deck_text, name, workdir):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
+    if re.search(r"(?i)timestep too small", text):
+        raise TimestepError(f"ngspice stopped with its time step too small on {name}; see {log}")
     if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted", text):
         raise RuntimeError(f"ngspice failed on {name}; see {log}")
     try:

@@ -25,7 +25,9 @@ set num_threads=1
 save v(xdut.vmid) v(xdut.tia_s) v(xdut.tia_r) v(xdut.op_s) v(xdut.op_r)
 + v(xdut.on_s) v(xdut.on_r) v(xdut.sum_p) v(xdut.sum_n) v(out_p) v(out_n)
 + v(xdut.xagc.det_s) v(xdut.xagc.det_r) v(xdut.vctl) v(in_sig) v(in_ref)
-tran 20n 60u
+* A 20 ns maximum step stalled on the photodiode junction during the ramp
+* at tt and at ff_cold, each at a different moment; 10 ns passes both.
+tran 10n 60u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xdut.vmid) v(xdut.tia_s) v(xdut.tia_r) v(xdut.op_s) v(xdut.op_r)
