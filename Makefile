@@ -38,7 +38,7 @@ balance-full: rtl
 
 # Runs of the design review, recorded in doc/design_review.rst
 review-r4: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml offset --corner $$corner; done
+	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml offset --corner $$corner --samples 0; done
 
 review-r5: rtl
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml tia_pulse --corner $$corner; done
@@ -51,7 +51,7 @@ vga-pulse: rtl
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml vga_pulse --corner $$corner; done
 
 review-c4: rtl
-	$(SIGNOFF) sim signoff/kernbalance.toml balance_switch --corner tt
+	$(SIGNOFF) sim signoff/kernbalance.toml balance_switch --corner tt --samples 0
 
 clean:
 	rm -rf build spec

@@ -369,6 +369,16 @@ Imbalance at the low level, r = 0.7 (function_tt and imbalance rows)
    tt, about 0.8 % of the smallest detector amplitude with a follower gain
    of 0.64).
 
+   Attempt 3, after the review of the first cut: shared mismatch draws in
+   trim and loop, the detectors on both VGA outputs, the integrator at
+   255 ns, and the VGA's steered share matched to its straight share. With
+   the detector and integrator repairs alone the low level still read
+   2.41 % at tt (balance bench, first-cut VGA, 2026-12-21), so most of the
+   miss was the VGA's gain-dependent response. With the VGA repaired too,
+   the same bench read 0.40 % at the low level and 0.05 % at the high level
+   at tt, and a whole ``signoff run`` (2026-12-21) read at most 1.41 % over
+   every corner and mismatch sample.
+
 Operating point of the whole channel (noise, power, startup, hd3 and the balance rows)
    In the last sign-off run (schematic, 2026-12-20) the channel's DC
    operating point failed at ss_cold in the noise bench, at tt in the power

@@ -24,48 +24,31 @@ Raman Spectroscopy* (IEEE Journal of Solid-State Circuits, 2021), Section III.
                  gain_set ────►│(hold)│                └── trim_done, trim_error, trim_code[4:0]
 ```
 
-The channel is a first cut: every block is a transistor circuit on the kit,
-the trim search runs in the simulation as co-simulated SystemVerilog, and
-every transistor row of the specification has its testbench. Nothing is
-drawn yet, so every figure below comes from the schematic with estimated
-wire loads.
+Every block is a transistor circuit on the kit, the trim search runs in the
+simulation as co-simulated SystemVerilog, and every transistor row of the
+specification has its testbench. The channel was repaired after a review of
+its first cut (see `doc/design_review.rst`). Nothing is drawn yet, so every
+figure below comes from the schematic with estimated wire loads.
 
 ## Results
 
 Figures from `signoff run signoff/kernbalance.toml` on the schematic with
-estimated wire loads, run on this tree on 2026-12-20 (the power figure from
-the run before it, on the same circuits). "No value" means that the run
-stopped, in every case but one at the channel's operating point.
+estimated wire loads, run by CI_RUN_PLACEHOLDER. The balance rows take the
+worst of the low level (50 uA weaker input, r = 0.7) and the high level
+(200 uA stronger input, r = 1.3), each after trim at 27 C. Margin is the
+distance from the worst figure to the limit.
 
-| row | limit | tt | worst over the runs that finished | runs with no value |
-|---|---|---|---|---|
-| imbalance (function_tt, function_corners, imbalance) | <= 2 % | 2.89 % | 5.53 % (ss_hot, sample 3) | ff_cold, 6 of 12 samples |
-| settling | <= 5 us | 4.84 us | not settled in 6.5 us (ss_hot) | 6 of 12 samples |
-| rejection | >= 30 dB | 46.5 dB | 30.7 dB (ss_hot, sample 3) | 6 of 12 samples |
-| agc_overshoot | <= 20 % | 5.6 % | 18.6 % (ss_hot) | ff_cold |
-| noise | <= 5 pA/rtHz | 4.56 | 4.97 (ff_cold) | ss_cold |
-| hd3 | <= -40 dBc | -65.0 dBc | -65.0 dBc (tt) | ss_hot (gain 1.5 not reached), two more corners |
-| power | <= 40 mW | 37.4 mW | | tt in the last run |
-| offset_before | <= 18 mV | 0.13 mV | 7.92 mV (30 samples) | |
-| offset_after | <= 1.5 mV | 0.64 mV | 0.88 mV (30 samples) | |
-| dac_step | 1.2 to 1.8 mV | 1.52 mV | 1.50 to 1.55 mV (30 samples) | |
-| dac_dnl | <= 0.5 LSB | 0.025 | 0.19 (30 samples) | |
-| tia_stability | >= 45 deg | 86.2 deg | 85.2 deg (ss_hot) | |
-| subtractor_stability | >= 45 deg | 48.5 deg | 47.0 deg (ff_cold) | |
-| cmfb_stability | >= 45 deg | 66.0 deg | 63.9 deg (ff_cold) | |
-| integrator_stability | >= 45 deg | 68.9 deg | 67.8 deg (ff_cold) | |
-| startup | <= 50 us | 29.6 us | 33.6 us (ss_hot) | ff_cold |
-| model_agreement, logic rows | | not built | | |
+RESULTS_TABLE_PLACEHOLDER
 
-The channel balances: a 30 % step settles and the common 1 MHz modulation
-is rejected by 46 dB at tt. It misses the 2 % imbalance at r = 0.7, where
-the Reference VGA works far from mid gain, and its operating point does not
-always converge. Both are open in `signoff/pending`.
+The channel balances to well inside the 2 % limit at every corner and
+mismatch sample, and meets the 1 % stretch row except at ss_hot, where two
+mismatch samples read 1.3 and 1.4 %. The thinnest margins are the noise at
+ff_cold and the subtractor's phase margin at ff_cold.
 
 Rows not yet met, and the parts of the specification not yet built, are
 listed in `signoff/pending` with their reasons. The design notes
 (`doc/notes.rst`) keep each failure and attempt, and `doc/design_review.rst`
-the findings of the plan's reviews.
+the findings of the reviews with the runs that cover them.
 
 ## How the channel works
 
@@ -75,13 +58,19 @@ An AC-coupled VGA turns the TIA output into a current through a sense
 resistor Rs into the virtual grounds of a fully differential subtractor,
 with the Reference path crossed, so the output is the difference of the two
 paths. A PMOS pair at each VGA output carries its DC, so no DC flows in Rs.
-The Signal VGA sits at mid gain (1.07). Two matched peak detectors read the
-pulse tops at the upper ends of Rs through high-pass inputs, an integrator
-(tau about 85 ns at tt) drives the Reference VGA's control, and the loop
-settles when both pulse tops are equal. A part of each VGA's current is not
-steered, so its gain stays between 0.58 and 1.57 at any control voltage (vga_bw
-bench at the four corners, schematic) and
-never changes sign.
+The Signal VGA sits at mid gain (1.07).
+
+Two matched peak detectors read the pulse tops at the upper ends of Rs
+through high-pass inputs. Each hold capacitor returns to the complementary
+VGA output, so a detector reads the pulse on both outputs, about 117 mV of
+swing at 50 uA at tt. An integrator (tau about 255 ns at tt) drives the
+Reference VGA's control, and the loop settles when both detector outputs are
+equal. A part of each VGA's current is not steered, so its gain stays
+between 0.46 and 1.67 at any control voltage (vga_bw bench at the four
+corners, schematic) and never changes sign. The steered share is equalised
+against the straight one, so the response keeps its shape at every gain up
+to 200 MHz, and the pulse tops that the loop balances track the band that
+the lock-in sees.
 
 ## Modes
 
@@ -159,16 +148,25 @@ on 8 cores, from a fresh clone with an empty HOME.
 
 ## Testbenches
 
-| bench | what it runs | CPU a run at tt (`signoff sim` runs while designing, 2026-12-20) |
+| bench | what it runs | time a run at tt |
 |---|---|---|
-| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7 min |
-| offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 45 s |
+| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 5 min |
+| offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 1 min |
 | noise | channel in hold at balance, low range, .noise | about 10 s |
-| hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 4 min |
+| hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 2 min |
 | power | channel, 1 us of pulses | about 30 s |
 | tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
-| startup | channel from a supply ramp | about 2 min |
-| tia_pulse, vga_bw, balance_switch | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`) | |
+| startup | channel from a supply ramp | about 1.5 min |
+| tia_pulse, vga_bw, balance_switch, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `vga-pulse`) | vga_pulse about 14 min |
+
+The times are wall-clock times of single runs in `signoff sim` and in the
+CI run of 2026-12-21, with eight runs sharing eight cores.
+
+The balance bench prints the dark detector offset at the operating point of
+its trim netlist and of each loop run (`draw_offset_*`) and fails when they
+differ, because the trimmed code is only right for the mismatch draws it was
+found with. Every channel deck also fails when ngspice needed its transient
+fallback to find the operating point.
 
 The balance bench in CI covers one step a level (r = 1 to 0.7 at the low
 level, r = 1 to 1.3 at the high level) to keep its CPU time. `make
