@@ -21,6 +21,16 @@ def check_trace(t, y):
     return t, y
 
 
+def whole_periods(t, period, t_start, t_stop):
+    """Number of whole periods from t_start that fit before t_stop and inside the trace."""
+    count = int(np.floor((t_stop - t_start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("window shorter than one period")
+    if t_start < t[0] - 1e-15 or t_start + count * period > t[-1] + 1e-15:
+        raise MeasureError("window runs outside the trace")
+    return count
+
+
 def period_means(t, y, period, t_start, t_stop):
     """Mean of y over each whole period in [t_start, t_stop], with the period centres.
 
@@ -28,11 +38,7 @@ def period_means(t, y, period, t_start, t_stop):
     so a pulse train averages exactly to its mean whatever the time steps were.
     """
     t, y = check_trace(t, y)
-    count = int(np.floor((t_stop - t_start) / period + 1e-9))
-    if count < 1:
-        raise MeasureError("window shorter than one period")
-    if t_start < t[0] - 1e-15 or t_start + count * period > t[-1] + 1e-15:
-        raise MeasureError("window runs outside the trace")
+    count = whole_periods(t, period, t_start, t_stop)
     area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
     edges = t_start + period * np.arange(count + 1)
     at_edges = np.interp(edges, t, area)
@@ -96,11 +102,7 @@ def period_fundamentals(t, y, period, t_start, t_stop, points=256):
     points, as a pulse top read from those points would.
     """
     t, y = check_trace(t, y)
-    count = int(np.floor((t_stop - t_start) / period + 1e-9))
-    if count < 1:
-        raise MeasureError("window shorter than one period")
-    if t_start < t[0] - 1e-15 or t_start + count * period > t[-1] + 1e-15:
-        raise MeasureError("window runs outside the trace")
+    count = whole_periods(t, period, t_start, t_stop)
     phase = (np.arange(points) + 0.5) / points
     grid = t_start + period * (np.arange(count)[:, None] + phase[None, :])
     samples = np.interp(grid, t, y)
