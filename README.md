@@ -33,12 +33,39 @@ figure below comes from the schematic with estimated wire loads.
 ## Results
 
 Figures from `signoff run signoff/kernbalance.toml` on the schematic with
-estimated wire loads, run by CI_RUN_PLACEHOLDER. The balance rows take the
+estimated wire loads, run by CI (`bash .ci/run`) on 2026-12-21 from a fresh
+clone of commit d10f421 under a path with capitals
+(`Projects/KernBalance`), in 746 s on 8 cores. The balance rows take the
 worst of the low level (50 uA weaker input, r = 0.7) and the high level
 (200 uA stronger input, r = 1.3), each after trim at 27 C. Margin is the
 distance from the worst figure to the limit.
 
-RESULTS_TABLE_PLACEHOLDER
+| row | limit | tt | worst (where) | margin | source |
+|---|---|---|---|---|---|
+| function_tt, imbalance at tt | <= 2 % | 0.40 % | 0.40 % (tt) | 1.60 % | schematic |
+| function_corners | <= 2 % | 0.40 % | 0.70 % (ss_hot) | 1.30 % | schematic |
+| imbalance, 3 mismatch samples a corner | <= 2 % | 0.40 % | 1.41 % (ss_hot, sample 3) | 0.59 % | schematic |
+| imbalance_stretch (gates nothing) | <= 1 % | 0.40 % | 1.41 % (ss_hot, sample 3), missed | | schematic |
+| settling | <= 5 us | 1.23 us | 3.73 us (ss_hot, sample 3) | 1.28 us | schematic |
+| rejection | >= 30 dB | 49.1 dB | 46.4 dB (ss_cold, sample 1) | 16.4 dB | schematic |
+| agc_overshoot | <= 20 % | 0.08 % | 0.61 % (ss_hot) | 19.4 % | schematic |
+| noise | <= 5 pA/rtHz | 4.56 | 4.98 (ff_cold) | 0.02 | schematic, .noise |
+| hd3 | <= -40 dBc | -53.1 dBc | -50.8 dBc (ss_cold) | 10.8 dB | schematic |
+| power | <= 40 mW | 37.45 mW | 37.45 mW (tt) | 2.55 mW | schematic |
+| offset_before, detector offset before trim | <= 18 mV | 0.09 mV | 7.94 mV (tt, sample 9 of 30) | 10.06 mV | schematic |
+| offset_after, detector offset after trim | <= 1.5 mV | 0.64 mV | 0.89 mV (tt, sample 28 of 30) | 0.61 mV | schematic |
+| dac_step | 1.2 to 1.8 mV | 1.52 mV | 1.49 to 1.55 mV (30 samples) | 0.25 mV | schematic |
+| dac_dnl | <= 0.5 LSB | 0.08 | 0.18 (tt, sample 18) | 0.32 | schematic |
+| tia_stability | >= 45 deg | 86.2 deg | 85.2 deg (ss_hot) | 40.2 deg | schematic |
+| subtractor_stability | >= 45 deg | 48.5 deg | 47.0 deg (ff_cold) | 2.0 deg | schematic |
+| cmfb_stability | >= 45 deg | 66.0 deg | 63.9 deg (ff_cold) | 18.9 deg | schematic |
+| integrator_stability | >= 45 deg | 59.6 deg | 57.8 deg (ff_cold) | 12.8 deg | schematic |
+| startup | <= 50 us | 30.8 us | 36.0 us (ss_hot) | 14.0 us | schematic |
+| model_agreement, logic rows | | not built | | | |
+
+The tt offsets before and after trim are the nominal run of `make review-r4`
+(2026-12-21), because the CI run of the offset rows uses mismatch samples
+only.
 
 The channel balances to well inside the 2 % limit at every corner and
 mismatch sample, and meets the 1 % stretch row except at ss_hot, where two
@@ -131,8 +158,8 @@ make balance        # the main job: the balance testbench at the typical corner
 ```
 
 `make test` runs the unit tests of the measurement code alone, and
-`make check` is what CI runs after installing. A whole CI run took 1006 s
-on 8 cores, from a fresh clone with an empty HOME.
+`make check` is what CI runs after installing. A whole CI run took 746 s
+on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 
 ## Layout of the repository
 
