@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.channel import TimestepError, channel, fixed_inputs, run_ngspice  # noqa: E402
+from benches.channel import channel, fixed_inputs, run_ngspice, run_with_steps  # noqa: E402
 from measure.balance import balance_figures  # noqa: E402
 from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
@@ -22,9 +22,9 @@ HOLD_US = 0.3
 START_WINDOW_US = (0.5, 4.5)
 TRIM_STOP_US = 50.0
 
-# The trim deck's largest time steps, tried in turn. At ff_cold sample 1 the
-# transient stopped with its time step too small at 45 ns and passed at
-# 40 ns; the logic's bridge edges make such stalls depend on where the
+# Largest time steps of the trim and loop decks, tried in turn. At ff_cold
+# sample 1 the trim stopped with its time step too small at 45 ns and passed
+# at 40 ns; the logic's bridge edges make such stalls depend on where the
 # steps fall.
 TRIM_STEPS_NS = (45, 40, 35)
 LOOP_STEPS_NS = (2, 1.5)
@@ -235,14 +235,8 @@ def main(levels):
     draw_trim = float(match.group(1))
     print(f"draw_offset_trim_mv = {draw_trim:.4f}")
 
-    for step_ns in TRIM_STEPS_NS:
-        try:
-            run_ngspice(trim_deck(header, netlist, step_ns), "trim", workdir)
-            break
-        except TimestepError as error:
-            print(f"balance: {error}", file=sys.stderr)
-    else:
-        raise RuntimeError("the trim stalled at every time step tried")
+    step_ns = run_with_steps(lambda step: trim_deck(header, netlist, step), TRIM_STEPS_NS,
+                             "trim", workdir)
     print(f"trim_step_ns = {step_ns}")
     _, trim = read_wrdata(workdir / "trim.txt",
                           ["v(trim_done)", "v(trim_error)"] + [f"v(trim_code{b})" for b in range(5)])
@@ -255,15 +249,8 @@ def main(levels):
 
     worst = {"imbalance": [], "rejection": [], "settle": [], "overshoot": []}
     for level, setting in levels.items():
-        for step_ns in LOOP_STEPS_NS:
-            try:
-                run_ngspice(loop_deck(header, netlist, level, setting, code, step_ns),
-                            f"loop_{level}", workdir)
-                break
-            except TimestepError as error:
-                print(f"balance: {error}", file=sys.stderr)
-        else:
-            raise RuntimeError(f"the {level} loop run stalled at every time step tried")
+        run_with_steps(lambda step: loop_deck(header, netlist, level, setting, code, step),
+                       LOOP_STEPS_NS, f"loop_{level}", workdir)
         t, columns = read_wrdata(workdir / f"loop_{level}.txt",
                                  ["outd", "ref_out", "ref_in", "dark_offset"])
         draw_loop = 1e3 * columns["dark_offset"][0]

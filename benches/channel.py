@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from measure.ngspice import check_operating_point
@@ -84,3 +85,17 @@ def run_ngspice(deck_text, name, workdir):
     except MeasureError as error:
         raise RuntimeError(f"{name}: {error}; see {log}") from error
     return text
+
+
+def run_with_steps(make_deck, steps_ns, name, workdir):
+    """Run a transient deck at its largest time step, and retry smaller ones if it stalls.
+
+    Returns the step that ran.
+    """
+    for step_ns in steps_ns:
+        try:
+            run_ngspice(make_deck(step_ns), name, workdir)
+            return step_ns
+        except TimestepError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+    raise RuntimeError(f"{name} stalled at every time step tried")

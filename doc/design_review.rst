@@ -179,8 +179,9 @@ benches and rerunning a few of them with more nodes saved. Its findings
        about 2 % of imbalance.
      - costs half the imbalance limit
      - Each hold capacitor returns to the complementary VGA output, so the
-       detector reads both outputs: 121 mV of swing and 173 mV per unit
-       relative change at tt, 91 mV of swing at ss_hot.
+       detector reads both outputs: 117 mV of swing and 164 mV per unit
+       relative change at tt, 88 mV of swing at ss_hot (det_swing bench,
+       schematic, 2026-12-21; ss_hot open in ``signoff/pending``).
      - det_swing bench, offset rows over 30 samples, the imbalance rows
    * - V5
      - The loop settled too slowly at ss_hot (6.5 us) and overshot by 31 %

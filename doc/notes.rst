@@ -334,6 +334,11 @@ Detector swing at the low level
    1 V/us, but the bench's droop figure then also reads the complementary
    output's tail (about 6 V/us). Each detector now has a second tap (tapn)
    on the complementary output, and the loop gain rose by about 2.7 times.
+   With the repaired VGA as well, the det_swing bench (schematic,
+   2026-12-21) reads 116.6, 88.4, 107.3 and 134.4 mV of swing on the Signal
+   detector (tt, ss_hot, ss_cold, ff_cold) and 164, 130, 165 and 159 mV of
+   gain, so ss_hot still misses 100 mV of swing. No second attempt at it
+   has been made.
 
    Without ``rshunt=1e12`` in the options, ff_cold stops at the channel's
    operating point in this bench, as in the other channel benches. With it
@@ -378,6 +383,15 @@ Imbalance at the low level, r = 0.7 (function_tt and imbalance rows)
    the same bench read 0.40 % at the low level and 0.05 % at the high level
    at tt, and a whole ``signoff run`` (2026-12-21) read at most 1.41 % over
    every corner and mismatch sample.
+
+Stretch row, imbalance of 1 % (imbalance_stretch)
+   The CI run of 2026-12-21 (schematic) reads at most 0.70 % over the
+   corners with nominal devices and 0.22 to 0.94 % over the mismatch
+   samples, except at ss_hot samples 2 and 3 (1.32 and 1.41 %). The row
+   gates nothing, and no attempt at it has been made. At ss_hot the
+   detector gives 130 mV for a relative change of one, so the trim's half
+   step of 0.75 mV alone can leave 0.58 %, and the VGA's pulse-top
+   compression at low gain (vga_pulse) is the other suspect.
 
 Operating point of the whole channel (noise, power, startup, hd3 and the balance rows)
    In the last sign-off run (schematic, 2026-12-20) the channel's DC

@@ -90,11 +90,11 @@ The Signal VGA sits at mid gain (1.07).
 Two matched peak detectors read the pulse tops at the upper ends of Rs
 through high-pass inputs. Each hold capacitor returns to the complementary
 VGA output, so a detector reads the pulse on both outputs, about 117 mV of
-swing at 50 uA at tt. An integrator (tau about 255 ns at tt) drives the
+swing at 50 uA at tt (det_swing bench, schematic, 2026-12-21). An integrator (tau about 255 ns at tt) drives the
 Reference VGA's control, and the loop settles when both detector outputs are
 equal. A part of each VGA's current is not steered, so its gain stays
 between 0.46 and 1.67 at any control voltage (vga_bw bench at the four
-corners, schematic) and never changes sign. The steered share is equalised
+corners, schematic, 2026-12-21) and never changes sign. The steered share is equalised
 against the straight one, so the response keeps its shape at every gain up
 to 200 MHz, and the pulse tops that the loop balances track the band that
 the lock-in sees.
