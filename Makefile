@@ -1,13 +1,16 @@
 # kernbalance build, tests and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all rtl test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 clean
+.PHONY: all rtl gds layout-png test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 vga-pulse crossings rail-recovery clean
 
-all: rtl
+all: rtl gds
 
 rtl: build/rtl/trim_sar.vvp
 
@@ -15,11 +18,25 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: rtl
+# Drawn blocks: each KLayout script writes its GDS from the kit's PCells.
+LAYOUTS := detpair agcint
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
+# Committed pictures of the layouts, remade by hand after a layout change
+layout-png: gds
+	for cell in $(LAYOUTS); do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/img/$$cell-layout.png; done
+
+test: rtl gds
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; the verdict is each run's last line.
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -29,28 +46,40 @@ check: test
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # The main job: the balance bench at the typical corner.
-balance: rtl
+balance: rtl gds
 	$(SIGNOFF) sim signoff/kernbalance.toml balance --corner tt
 
 # Both ratios at both levels, three steps a level; too long for CI.
-balance-full: rtl
+balance-full: rtl gds
 	$(SIGNOFF) sim signoff/kernbalance.toml balance_full --corner tt
 
 # Runs of the design review, recorded in doc/design_review.rst
-review-r4: rtl
+review-r4: rtl gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml offset --corner $$corner --samples 0; done
 
-review-r5: rtl
+review-r5: rtl gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml tia_pulse --corner $$corner; done
 
-review-r7: rtl
+review-r7: rtl gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml vga_bw --corner $$corner; done
 
 # VGA pulse top against the 1 MHz envelope, recorded in doc/notes.rst
-vga-pulse: rtl
+vga-pulse: rtl gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml vga_pulse --corner $$corner; done
 
-review-c4: rtl
+# Each block's shortest bench where the corner ranges cross, recorded in doc/notes.rst
+CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSING_BENCHES := tia_loop vga_bw sub_loop int_loop offset det_swing power startup noise
+
+crossings: rtl gds
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --samples 0 -j 4 --out build/crossings
+
+# Light returning at r = 0.7 with the integrator at either rail
+rail-recovery: rtl gds
+	$(SIGNOFF) sim signoff/kernbalance.toml balance_rail --corner tt --samples 0
+
+review-c4: rtl gds
 	$(SIGNOFF) sim signoff/kernbalance.toml balance_switch --corner tt --samples 0
 
 clean:

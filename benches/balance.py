@@ -50,6 +50,14 @@ SEQUENCES = {
         "switch_r070": {"iref_ua": 100 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 6.5},
         "switch_r130": {"iref_ua": 100, "range_hi": 0, "ratios": [1.3], "step_us": 6.5},
     },
+    # light at r = 0.7 while the integrator sits at either rail, as after a
+    # dark interval; each run lasts step_us from the release
+    "rail": {
+        "rail_low": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 12.0,
+                     "rail": "0.1"},
+        "rail_high": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 12.0,
+                      "rail": "{vdd-0.1}"},
+    },
 }
 WINDOW_US = 4.0
 
@@ -164,6 +172,18 @@ def ratio_pwl(ratios, step_us):
     return " ".join(points)
 
 
+# A rail run reads the Reference gain from this time on: the settling figure
+# needs 1 us before its step and the gain average another 1 us. A recovery
+# faster than this reads as this.
+RAIL_READ_US = 2.0
+
+
+def rail_phases(step_us):
+    t_end = step_us * 1e-6
+    return [{"kind": "step", "t_step": RAIL_READ_US * 1e-6, "t_end": t_end,
+             "window": (t_end - WINDOW_US * 1e-6, t_end)}]
+
+
 def loop_phases(ratios, step_us):
     phases = [{"kind": "start", "window": (START_WINDOW_US[0] * 1e-6, START_WINDOW_US[1] * 1e-6)}]
     for k, _ in enumerate(ratios):
@@ -175,13 +195,19 @@ def loop_phases(ratios, step_us):
 
 
 def loop_deck(header, netlist, level, setting, code, step_ns=LOOP_STEPS_NS[0]):
-    stop_us = START_WINDOW_US[1] + setting["step_us"] * len(setting["ratios"])
+    rail = setting.get("rail")
+    if rail:
+        stop_us = setting["step_us"]
+        ratio = f"dc {setting['ratios'][0]}"
+    else:
+        stop_us = START_WINDOW_US[1] + setting["step_us"] * len(setting["ratios"])
+        ratio = f"pwl({ratio_pwl(setting['ratios'], setting['step_us'])})"
     iref = setting["iref_ua"] * 1e-3
     deck = f"* kernbalance balance: AGC loop, {level} level\n" + channel(header, netlist)
     deck += "\n.include benches/include/pulses.inc\n"
     deck += f"""
 * envelopes in mA: common 1 MHz on both, 2 MHz on Signal alone
-vratio ratio 0 pwl({ratio_pwl(setting['ratios'], setting['step_us'])})
+vratio ratio 0 {ratio}
 benv_r env_r 0 v = {iref:.6g} * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e6 * time))
 benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e6 * time)
 + + {DEPTH_SIGNAL} * sin(2 * pi * 2e6 * time))
@@ -195,6 +221,11 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
     deck += f"vclk clk_src 0 pwl(0 0 {edges})\n"
     levels = {"agc_hold": f"pwl(0 {high} {HOLD_US}u {high} {HOLD_US + 0.0002}u 0)",
               "code_load": f"pwl(0 0 120n 0 120.2n {high} 280n {high} 280.2n 0)"}
+    if rail:
+        # Hold would reset the integrator, so a rail run starts without it,
+        # from the rail that the initial condition holds at the operating point.
+        del levels["agc_hold"]
+        deck += f".ic v(xdut.xagc.vint)={rail}\n"
     if setting["range_hi"]:
         levels["range_hi"] = high
     for bit in range(5):
@@ -253,16 +284,25 @@ def main(levels):
                        LOOP_STEPS_NS, f"loop_{level}", workdir)
         t, columns = read_wrdata(workdir / f"loop_{level}.txt",
                                  ["outd", "ref_out", "ref_in", "dark_offset"])
-        draw_loop = 1e3 * columns["dark_offset"][0]
-        print(f"draw_offset_{level}_mv = {draw_loop:.4f}")
-        if abs(draw_loop - draw_trim) > DRAW_TOLERANCE_MV:
-            raise RuntimeError(f"the {level} loop run holds other mismatch draws than the trim "
-                               f"(dark offset {draw_loop:.4f} against {draw_trim:.4f} mV)")
+        if setting.get("rail"):
+            # A rail run starts lit and off balance, so its first point holds
+            # no dark offset to compare; its netlist is the CI runs' own.
+            phases = rail_phases(setting["step_us"])
+        else:
+            draw_loop = 1e3 * columns["dark_offset"][0]
+            print(f"draw_offset_{level}_mv = {draw_loop:.4f}")
+            if abs(draw_loop - draw_trim) > DRAW_TOLERANCE_MV:
+                raise RuntimeError(f"the {level} loop run holds other mismatch draws than the trim "
+                                   f"(dark offset {draw_loop:.4f} against {draw_trim:.4f} mV)")
+            phases = loop_phases(setting["ratios"], setting["step_us"])
         figures = balance_figures(t, columns["outd"], columns["ref_out"], columns["ref_in"],
-                                  loop_phases(setting["ratios"], setting["step_us"]),
-                                  DEPTH_COMMON, DEPTH_SIGNAL)
+                                  phases, DEPTH_COMMON, DEPTH_SIGNAL)
         for key, values in figures.items():
             worst[key].extend(values)
+        if setting.get("rail"):
+            print(f"imbalance_{level}_pct = {figures['imbalance'][0]:.4f}")
+            print(f"recovery_{level}_us = {RAIL_READ_US + figures['settle'][0] * 1e6:.3f}")
+            continue
         print(f"rejection_{level}_db = {figures['rejection'][0]:.3f}")
         for ratio, imbalance, settle in zip(setting["ratios"], figures["imbalance"], figures["settle"]):
             tag = f"{level}_r{round(ratio * 100):03d}"
@@ -270,9 +310,10 @@ def main(levels):
             print(f"settle_{tag}_us = {settle * 1e6:.3f}")
 
     print(f"imbalance_pct = {max(worst['imbalance']):.4f}")
-    print(f"rejection_db = {min(worst['rejection']):.3f}")
-    print(f"settle_us = {max(worst['settle']) * 1e6:.3f}")
-    print(f"overshoot_pct = {max(worst['overshoot']):.3f}")
+    if worst["rejection"]:
+        print(f"rejection_db = {min(worst['rejection']):.3f}")
+        print(f"settle_us = {max(worst['settle']) * 1e6:.3f}")
+        print(f"overshoot_pct = {max(worst['overshoot']):.3f}")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ xdet tap_s tap_r tapn_s tapn_r det_s det_r dac4 dac3 dac2 dac1 dac0 half ibd vdd
 vrst rst 0 0
 vhold hold 0 0
 vtrim trim 0 0
-xint det_s det_r vo vint vn vctl gain_set vmid rst hold trim ibi vdd 0 agcint_core
+xint det_s det_r vo vint vn vctl gain_set vmid rst hold trim ibi vdd 0 agcint
 vinj vo vint dc 0 ac 0
 iinj 0 vint dc 0 ac 0
 ldc vint vn 1e6

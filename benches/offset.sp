@@ -6,7 +6,7 @@
 .include circuits/lvlshift.spice
 .include circuits/trim_logic.spice
 
-.param tstep=0.5u tsweep=0.875u ttrim=17.4u thold=64.8u
+.param tstep=1u tsweep=0.875u ttrim=33.4u thold=80.8u
 .csparam tstep={tstep}
 .csparam tsweep={tsweep}
 .csparam ttrim={ttrim}
@@ -31,7 +31,7 @@ xrr tap tap_r 0 rppd w=2u l=6.2u b=0 m=1
 
 * channel under test
 xdet tap_s tap_r tapn_s tapn_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ibd vdd 0 detpair
-xint det_s det_r vint vctl gain_set vmid h_rst h_hold h_trim ibi vdd 0 agcint
+xint det_s det_r vint vint int_vn vctl gain_set vmid h_rst h_hold h_trim ibi vdd 0 agcint
 xcmp vint h_rst h_stb h_dec ibc vdd 0 latchcomp
 xls l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_half l_rst l_stb l_trim l_hold l_rng
 + h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half h_rst h_stb h_trim h_hold h_rng h_dec l_dec
@@ -102,7 +102,7 @@ set num_threads=1
 * XSPICE drops trtol to 1 in a mixed deck; keep the analog default instead.
 set xtrtol=7
 save vdd vdd_logic det_s det_r vint h_rst h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 tc4 tc3 tc2 tc1 tc0 trim_error trim_done
-tran 45n 66.3u
+tran 45n 82.3u
 
 let vdiff = v(det_r) - v(det_s)
 let vh = 0.5*v(vdd_logic)[0]
@@ -117,10 +117,13 @@ let code_found = -1
 let error_found = -1
 
 * DAC transfer, read in hold, whose reset leaves det_r unloaded
+* A code change kicks the detector gates through the wiring on the unit
+* drains, and the kick takes about 0.5 us to fall under 0.01 mV in the drawn
+* pair, so each code is held 1 us and read over its last 0.4 us.
 let transfer = vector(32)
 let k = 0
 while k < 32
-  let t1 = tsweep + k*tstep + 0.35u
+  let t1 = tsweep + (k + 1)*tstep - 0.4u
   let t2 = tsweep + (k + 1)*tstep
   meas tran dk avg vdiff from=$&t1 to=$&t2
   let transfer[k] = dk

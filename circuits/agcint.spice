@@ -1,30 +1,27 @@
 * agcint: AGC integrator, its reset and the Reference gain mux
 
-.subckt agcint det_s det_r vint vctl gain_set vmid rst hold trim ib vdd vss
-xcore det_s det_r vint vint vn vctl gain_set vmid rst hold trim ib vdd vss agcint_core
-.ends agcint
+* The amplifier output vo and the integrator node vint are separate pins,
+* which the level above joins. The loop-gain bench opens the loop between
+* them and closes it at DC through the inverting input vn.
 
-* The core brings out the amplifier output vo apart from vint, and the
-* inverting input vn, so that the loop-gain bench can open the loop there.
-.subckt agcint_core det_s det_r vo vint vn vctl gain_set vmid rst hold trim ib vdd vss
+.subckt agcint det_s det_r vo vint vn vctl gain_set vmid rst hold trim ib vdd vss
 
 * bias
 xmpb ib ib vdd vdd sg13_hv_pmos w=10u l=2u           ; 10 uA diode
 xmpm nb ib vdd vdd sg13_hv_pmos w=10u l=2u           ; 1:1 into the NMOS diode
 xmnb nb nb vss vss sg13_hv_nmos w=4u l=2u            ; 10 uA diode
-xw1 nb vss cparasitic c=20f
 
 * integrating network
 * det_r drives the inverting side, so vint falls while det_r is above det_s.
 * With the switch and the detector output, (R1+Rsw+Rdet)*C1 = 255 ns at 27 C.
 * The detectors read both VGA outputs, which nearly tripled the loop gain,
 * so C1 and C2 grew threefold to keep the loop below the bench's tones.
+* The layout draws R1 and R2 as eight 35.125 um segments each, and C1 and
+* C2 as four 11.7 x 36.27 um units each, the same length and area.
 xr1 det_r vm1 vss rppd w=1u l=281u b=0 m=1           ; 73k, plus the switch and about 20k out of the detector
 xc1 vn vint cap_cmim w=41.2u l=41.2u                 ; 2.55 pF
 xr2 det_s vm2 vss rppd w=1u l=281u b=0 m=1           ; matched to xr1
 xc2 vp vmid cap_cmim w=41.2u l=41.2u                 ; 2.55 pF, matched to xc1
-xw2 vn vss cparasitic c=20f
-xw3 vp vss cparasitic c=20f
 
 * first stage
 xm1 o1 vp tail vss sg13_hv_nmos w=20u l=2u           ; input pair, 40 um2 for 1.6 mV of offset
@@ -32,12 +29,10 @@ xm2 o1b vn tail vss sg13_hv_nmos w=20u l=2u
 xm3 o1b o1b vdd vdd sg13_hv_pmos w=5u l=1u           ; mirror load, same density as xm6
 xm4 o1 o1b vdd vdd sg13_hv_pmos w=5u l=1u
 xm5 tail nb vss vss sg13_hv_nmos w=4u l=2u m=2       ; 20 uA tail
-xw4 o1 vss cparasitic c=20f
 
 * second stage
 xm6 vo o1 vdd vdd sg13_hv_pmos w=30u l=1u            ; 60 uA, zero systematic offset with xm3/xm4
 xm7 vo nb vss vss sg13_hv_nmos w=4u l=2u m=6         ; 60 uA sink
-xw5 vo vss cparasitic c=20f
 
 * Miller compensation
 xrz o1 cz vss rppd w=1u l=7u b=0 m=1                 ; 1.9k, about 1/gm of xm6
@@ -75,9 +70,8 @@ xtn2 vctl selh gain_set vss sg13_hv_nmos w=2u l=0.5u
 xtp2 vctl selhb gain_set vdd sg13_hv_pmos w=4u l=0.5u
 xtn3 vctl trim vmid vss sg13_hv_nmos w=2u l=0.5u
 xtp3 vctl trimb vmid vdd sg13_hv_pmos w=4u l=0.5u
-xw6 vctl vss cparasitic c=20f
 
-.ends agcint_core
+.ends agcint
 
 .subckt agcint_inv a y vdd vss
 xmp y a vdd vdd sg13_hv_pmos w=1u l=0.5u

@@ -7,7 +7,6 @@
 xmpb ib ib vdd vdd sg13_hv_pmos w=20u l=2u         ; 10 uA diode, low overdrive
 xmpm nb ib vdd vdd sg13_hv_pmos w=20u l=2u         ; 1:1 copy into the NMOS diode
 xmnb nb nb vss vss sg13_hv_nmos w=1u l=16u m=32    ; 32 units of 0.31 uA
-xw1 nb vss cparasitic c=20f
 
 * shared reference
 * A PMOS follower lifts a 0.55*vdd tap by one Vsg, so vref tracks vmid plus
@@ -18,7 +17,6 @@ xrvb vg vss vss rppd w=0.5u l=208u b=0 m=1          ; 110k, vg = 0.55*vdd
 xmvs vref ib vdd vdd sg13_hv_pmos w=20u l=2u m=2    ; 20 uA, low overdrive for 0.45 V of headroom at 3.0 V
 xmvf vss vg vref vref sg13_hv_pmos w=16u l=1u       ; follower at 10 uA, own well
 xcref vref vss cap_cmim w=30u l=30u                 ; 1.35 pF, holds vref against the high-pass currents
-xw2 vref vss cparasitic c=20f
 
 * DAC legs
 * Every unit current sinks through xrds or xrdr, so the sum out of vref is
@@ -26,8 +24,6 @@ xw2 vref vss cparasitic c=20f
 * Signal side, which raises det_r - det_s by 1.5 mV per code.
 xrds vref vrs vss rppd w=2u l=21.5u b=0 m=1        ; 2.8k, 2*Iu*R*gf = 1.5 mV
 xrdr vref vrr vss rppd w=2u l=21.5u b=0 m=1        ; matched to xrds
-xw3 vrs vss cparasitic c=20f
-xw4 vrr vss cparasitic c=20f
 
 * DAC units, binary weighted
 xmu4 n4 nb vss vss sg13_hv_nmos w=1u l=16u m=16    ; 16 um2 a unit, about 1 % of current spread
@@ -65,8 +61,6 @@ xrhs gs vrs vss rppd w=1u l=192u b=0 m=1           ; 50k, high-pass corner 3.4 M
 xmfs vdd gs det_s vss sg13_hv_nmos w=60u l=0.5u ng=6  ; follower, wide for weak inversion at the pulse tops
 xcds det_s tapn_s cap_cmim w=35u l=35u             ; hold, 1.84 pF, returned to the complementary output
 xmbs det_s nb vss vss sg13_hv_nmos w=1u l=16u m=6  ; bleed 1.9 uA, decay 1 V/us
-xw5 gs vss cparasitic c=20f
-xw6 det_s vss cparasitic c=20f
 
 * Reference detector, a copy of the Signal one
 xchr tap_r gr cap_cmim w=25u l=25u
@@ -74,7 +68,5 @@ xrhr gr vrr vss rppd w=1u l=192u b=0 m=1
 xmfr vdd gr det_r vss sg13_hv_nmos w=60u l=0.5u ng=6
 xcdr det_r tapn_r cap_cmim w=35u l=35u
 xmbr det_r nb vss vss sg13_hv_nmos w=1u l=16u m=6
-xw7 gr vss cparasitic c=20f
-xw8 det_r vss cparasitic c=20f
 
 .ends detpair

@@ -6,7 +6,8 @@
 + trim_done trim_error trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + ib_det ib_int ib_cmp vdd vdd_logic vss
 xdet tap_s tap_r tapn_s tapn_r det_s det_r h_dac4 h_dac3 h_dac2 h_dac1 h_dac0 h_half ib_det vdd vss detpair
-xint det_s det_r vint vctl gain_set vmid h_rst h_hold h_trim ib_int vdd vss agcint
+* vo and vint of the integrator are joined here
+xint det_s det_r vint vint int_vn vctl gain_set vmid h_rst h_hold h_trim ib_int vdd vss agcint
 xcmp vint h_rst h_stb h_dec ib_cmp vdd vss latchcomp
 
 * trim logic and its level shifters

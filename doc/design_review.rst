@@ -171,7 +171,9 @@ benches and rerunning a few of them with more nodes saved. Its findings
        0.43 to 0.52 % up to 200 MHz over the corners (0.5 % asked). In the
        pulse domain the top-to-envelope ratio is within 0.43 % at 50 uA in
        the low range but 1.1 to 1.3 % at 100 uA, gain 0.7, from the steered
-       pair's compression (open, ``signoff/pending``).
+       pair's compression. Three attempts (design notes) showed that closing
+       it costs the top gain, the noise row or about 12 mW, so it stays open
+       in ``signoff/pending``, as does the shape at ss_cold (0.52 %).
      - ``make review-r7`` (vga_bw, shape figures), ``make vga-pulse``, the
        imbalance rows
    * - V4
@@ -181,7 +183,9 @@ benches and rerunning a few of them with more nodes saved. Its findings
      - Each hold capacitor returns to the complementary VGA output, so the
        detector reads both outputs: 117 mV of swing and 164 mV per unit
        relative change at tt, 88 mV of swing at ss_hot (det_swing bench,
-       schematic, 2026-12-21; ss_hot open in ``signoff/pending``).
+       schematic, 2026-12-21; ss_hot open in ``signoff/pending``). The half
+       step of 0.75 mV is then 0.58 % of imbalance at ss_hot (130 mV per
+       unit relative change), under the 0.75 % aimed for.
      - det_swing bench, offset rows over 30 samples, the imbalance rows
    * - V5
      - The loop settled too slowly at ss_hot (6.5 us) and overshot by 31 %
@@ -201,7 +205,10 @@ benches and rerunning a few of them with more nodes saved. Its findings
    * - V7
      - Thin margins: noise at ff_cold, subtractor phase margin, power.
      - margin
-     - Checked after every change; see the README's table.
+     - Checked after every change; see the README's table. The
+       subtractor's nulling resistor went from 700 Ohm to 1.3 k after the
+       crossings run found 38.6 deg at ss_bcs, which also widened its margin
+       at the specification's corners.
      - noise, subtractor_stability and power rows
    * - V8
      - Script benches failed to load the co-simulated logic from a path

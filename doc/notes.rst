@@ -194,6 +194,14 @@ Response shape against gain (review finding V3)
    but peaks near 120 MHz, and a larger one spreads more, because the cold
    corners boost most.
 
+   Two more attempts at ss_cold (vga_bw at the four corners, scratch runs,
+   schematic, 2026-12-21). The bypass at 1.0, 1.14 and 1.21 pF read worst
+   figures of 0.93, 0.88 and 1.29 % against 0.52 % with 1.07 pF. The
+   feed-forward capacitor at 0.7 pF read 0.42 % at ss_cold but 0.85 % at
+   ss_hot, and at 0.9 pF 0.73 % at ss_cold. The present pair of values is
+   the best of those tried over the four corners, and ss_cold stays 0.02 %
+   over.
+
 Gain range and bandwidth at ss_hot (review finding V6)
    The steered pair is now 50/0.45 with 150 ohm instead of 30/0.45 with
    200 ohm, which takes the top gain at ss_hot from 1.48 to 1.57. The
@@ -253,6 +261,37 @@ Pulse top against the envelope (vga_pulse)
    more degeneration at the same range are the candidates; the power budget
    leaves about 0.3 mA.
 
+   The attempts below were judged on a shortened copy of the bench (gains
+   0.7 and 1.07 only, 100 uA in the low range, tt), which reads 1.11 % on
+   the present VGA, and on vga_bw for the top gain at ss_hot (at least 1.55)
+   and the shape (all scratch runs, schematic, 2026-12-21).
+
+   Attempt 1, more degeneration: 250 instead of 150 ohm in the steered pair
+   turned the figure over to -2.28 %, so the sign follows which share is
+   the more linear. The top gain at ss_hot fell to 1.50 and the shape
+   figure rose to 6 to 7.5 %, because the bypass is matched to 150 ohm.
+
+   Attempt 2, more overdrive at the same current: 25/0.45 read 0.03 %,
+   35/0.45 read 0.59 %, 30/0.45 with 120 and 100 ohm read 1.18 and 1.77 %.
+   The top gain at ss_hot was 1.49, 1.53, 1.54 and 1.55. No size meets
+   0.5 % and 1.55 together.
+
+   Attempt 3, current moved into the steered share at constant supply
+   current: steered tail 0.69 instead of 0.6 mA with a 40/0.45 pair, PMOS
+   pair tail 1.05 instead of 1.3 mA with 232 instead of 250 ohm, and the
+   fixed NMOS tail 2.02 instead of 2.1 mA, so the servo stays centred.
+   Power at tt stayed 37.4 mW. The figure fell to 0.67 %, but the top gain
+   at ss_hot was 1.53 and the noise row read 5.0001 pA/rtHz at ff_cold
+   (4.98 before), over its limit.
+
+   The figure is a difference of linearity between the shares: it goes to
+   zero when the steered pair's current times its degeneration matches the
+   straight pairs' (about 0.3 V against 0.09 V now) at the same steered Gm,
+   which needs about 1.2 mA of steered tail and 1.8 mA more supply current
+   in each VGA, about 12 mW over the 40 mW row. The VGA stays as it is, and
+   the figure stays pending. The lock's imbalance rows, which this figure
+   serves, are met at every corner and sample.
+
 Subtractor
 ----------
 
@@ -269,6 +308,21 @@ Phase margin at a crossing
    The differential loop had 45.07 deg at ff, 70 C and 3.0 V, a crossing of
    the corner ranges. A 700 Ohm nulling resistor in series with the Miller
    capacitor gives 57 deg there (60 deg for the CMFB).
+
+Phase margin at the crossings, after the summing-node shunts
+   The 3 pF shunts on the summing nodes (see Channel, "Imbalance at the low
+   level") lowered the feedback factor at the crossover, and the crossings
+   run (make crossings, schematic, 2026-12-21) read 42.2 deg at ff_hot (ff,
+   70 C, 3.0 V, best-case passives) and 38.6 deg at ss_bcs (ss, 70 C, 3.0
+   V, best-case passives), while the four corners of the specification
+   read 47.0 to 52.4 deg. Best-case passives make the Miller capacitor
+   smallest, and 70 C makes the output stage slowest. A sweep of the
+   nulling resistor (sub_loop bench at the four corners and both
+   crossings) read a worst margin of 38.6, 51.6, 62.8 and 71.7 deg with
+   700 Ohm, 1 k, 1.3 k and 1.6 k. With 1.3 k the zero sits near 53 MHz,
+   below the crossover, and the worst case is 62.8 deg at ss_bcs (75.2 deg
+   at tt). Both crossings are kept as rows of the configuration
+   kernbalance-crossings.
 
 AGC blocks and trim logic
 -------------------------
@@ -349,6 +403,80 @@ Unknown logic outputs at the operating point
    The output bridges of the co-simulated logic drove an unknown output at
    half the logic supply, which biased every level shifter halfway, and the
    channel's operating point failed. An unknown now reads low.
+
+Layout
+------
+
+The detector pair and the integrator are drawn by ``layout/detpair.py`` and
+``layout/agcint.py`` from the kit's PCells. What went wrong on the way:
+
+Shorts and opens in the first detector pair
+   The PMOS mirror's gate bar ran across the left dummy's gate pad and
+   shorted ib to vdd, the vdd label sat just off the end of its bus, and
+   the source bar of one DAC column stopped 0.36 um short of its substrate
+   tie. LVS named each one. The bar now starts at the first real gate and
+   leaves on Metal2, the label sits on the bus, and the source bar reaches
+   the tie.
+
+DRC on the first drawings
+   Intermediate via pads were under the minimum area on Metal2 to Metal4,
+   0.26 um wires met 0.29 um via pads in small notches, adjacent resistor
+   stripes left gaps in pSD and EXTBlock (which are now drawn over each
+   group), the thick-oxide edge sat 0.25 um from a substrate tap, the
+   n-well ended too close to its tap inside thick oxide, and TopMetal1 tabs
+   that started at a MIM edge were too close to the MIM, because the cmim
+   PCell insets its top plate by 0.18 to 0.5 um. The via_stack PCell stops
+   with a TypeError when its counts are given as strings, so the scripts
+   draw their own vias.
+
+Coupling between the detector outputs
+   The first detector layout put det_s and det_r on adjacent channel
+   tracks, adjacent buses and parallel Metal4 risers, 45 fF between them.
+   det_s then took the first track and det_r the last, with the vdd riser
+   between them, which left 8 fF.
+
+Detector halves that were not alike
+   On that layout the balance bench at tt (extracted detpair and agcint,
+   2026-12-21) read 0.33 % at the low level and 0.97 % at the high level,
+   against 0.45 and 0.17 % on the schematic, and the agcint layout alone
+   changed nothing (0.42 and 0.15 %). The extracted detector pair was
+   lopsided: det_s coupled 26.6 fF to nb against 3.8 fF for det_r, det_r
+   13.9 fF to nh against 0.3 fF, and the gates, taps and outputs differed
+   by 4 to 8 fF to the rails. The followers ran ABBA ABBA ABBA with the
+   outer diffusion strips on det_s and both end dummies tied to det_s, so
+   det_s also carried a junction of 16 um2 and 175 um of perimeter that
+   det_r did not. Scratch runs on a copy of the extracted netlist showed
+   the share of each: 20 fF more on det_r gave 0.17 and 0.65 %, and every
+   mirrored capacitance made equal gave 0.22 and 0.52 %, so the rest was the
+   junction.
+
+   The detector block is now drawn about one axis with the Signal and
+   Reference parts as mirror images. The followers are finger pairs that
+   share a source strip, with drains on vdd, in the order S R R, S S R,
+   and every dummy sits on vdd. The detector nets run as pairs of Metal3
+   lines between vss shields, and each channel of the DAC array has det_s
+   and det_r at its two edges beside their own copy of nb. Every mirrored
+   capacitance of gs, det, tap and tapn now agrees within 0.11 fF, except
+   det to n4 (0.42 fF), and vrs and vrr differ by 0.5 fF in total, where
+   the DAC's switch gates (a bit on one side, vg on the other) and the
+   half-step switch are unlike by design. The balance bench at tt then read
+   0.47 and 0.13 %, and rejection 46.9 dB at both levels, against 46.6 and
+   47.0 dB on the schematic.
+
+DAC settling in the drawn pair
+   The offset bench read a DNL of 0.25 LSB at tt on the extracted pair
+   against 0.08 on the schematic, while operating points code by code on
+   the pair alone read 0.02 (detpair_dac bench). A transient step from code
+   15 to 16 on the pair alone (scratch bench, tt, 2026-12-21) showed why:
+   det_r - det_s jumped by about 2.6 mV and fell back within about 0.4 us,
+   against no overshoot on the schematic. The unit drains now carry 26 to
+   58 fF of wiring, so a unit that changes sides first draws or returns
+   that charge through the DAC resistor, and the high-pass resistor carries
+   the dip to the follower's gate. The bench read each code only 0.25 to
+   0.4 us after the change. The trim is not affected, because the
+   integrator is reset for 1 us after each code. The offset bench now holds
+   each code 1 us and reads its last 0.4 us, which gives a DNL of 0.06 LSB
+   at tt on the extracted pair and costs about a quarter more run time.
 
 Channel
 -------
@@ -447,6 +575,53 @@ Loop speed after the detector repair
    0.1 %, and 1.40 to 1.75 us over three samples. The integrator's phase
    margin (int_loop bench) is 59.6 deg at tt, 57.8 at ff_cold and 61.6 at
    ss_hot.
+
+Crossings of the corner ranges
+   make crossings runs each block's shortest bench (tia_loop, vga_bw,
+   sub_loop, int_loop, offset, det_swing, power, startup and noise) at
+   ss_cold (the specification's slow and cold corner at 3.0 V), ff_hot (ff,
+   70 C, 3.0 V), ss_bcs (ss, 70 C, 3.0 V, best-case passives) and ff_wcs
+   (ff, 0 C, 3.6 V, worst-case passives). The run of 2026-12-21
+   (schematic, nominal devices) read:
+
+   ============== ======== ======== ======== ========
+   figure         ss_cold  ff_hot   ss_bcs   ff_wcs
+   ============== ======== ======== ======== ========
+   TIA PM, deg    86.0     85.8     85.5     86.6
+   sub PM, deg    52.4     42.2     38.6     58.6
+   CMFB PM, deg   69.8     59.9     57.2     74.9
+   int PM, deg    62.1     58.1     59.2     60.6
+   noise, pA      4.29     4.92     4.95     4.27
+   power, mW      33.6     33.9     33.4     41.3
+   startup, us    32.6     28.5     29.7     37.0
+   offset after   0.69     0.79     0.57     0.71
+   DAC step, mV   1.64     1.37     1.36     1.68
+   swing, mV      107      118      113      114
+   VGA shape, %   0.52     0.81     1.01     0.46
+   top gain       1.67     1.51     1.45     1.83
+   ============== ======== ======== ======== ========
+
+   The subtractor's margin at ff_hot and ss_bcs was mended (see
+   Subtractor) and is kept as rows. Power is a row at tt and 3.3 V only;
+   ff_wcs runs at 3.6 V. The VGA's shape figure and its top gain miss the
+   aims of review findings V3 and V6 at ff_hot and ss_bcs, which are listed
+   as pending. Best-case resistors make the sense resistor smallest, so
+   every gain falls by about 9 %: the gain at vmid is 0.97 at ss_bcs, and
+   0.47 to 1.45 still spans r = 0.48 to 1.49 around it, so the loop's range
+   holds. The hd3 row's fixed gain of 1.5 would not be reached there.
+
+Recovery from an integrator rail
+   After a dark interval the integrator can sit at either rail, which
+   takes the Reference gain to 0.49 or 1.48. The balance bench's rail runs
+   (make rail-recovery, schematic, tt, 2026-12-21) start the loop from
+   vint at 0.1 V or vdd - 0.1 V with light at r = 0.7 and no hold. From the
+   low rail the gain stayed near 0.48 for 1.5 us while the integrator left
+   saturation, and was within 2 % of its final value after 2.7 us. From
+   the high rail it was within 2 % after at most 2 us, the earliest time
+   the bench reads. Imbalance after 12 us read 0.42 and 0.44 %, the same as
+   the step runs. These runs start lit, so they skip the check of the
+   mismatch draws against the trim; their netlist is the one that the step
+   runs check.
 
 Gain range of the VGA at ss_hot (hd3 row)
    The hd3 row asks for a Reference gain of 1.5. With the first-cut VGA,

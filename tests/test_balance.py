@@ -79,3 +79,36 @@ def test_unknown_phase_fails():
     phases[1]["kind"] = "ramp"
     with pytest.raises(MeasureError):
         balance_figures(t, out, ref_out, ref_in, phases, 0.05, 0.05)
+
+
+def rail_run(start_gain, tau, stop=12e-6):
+    """A loop released from a rail at t = 0 with r = 0.7 throughout."""
+    t = uneven_time(stop, seed=7)
+    final = 1.07 * 0.7
+    gain = final + (start_gain - final) * np.exp(-t / tau)
+    common = 0.05 * np.sin(2 * np.pi * 1e6 * t)
+    signal = 0.05 * np.sin(2 * np.pi * 2e6 * t)
+    ref_in = 0.1 * (1 + common) * pulse_train(t) + 1.2
+    ref_out = gain * 0.1 * (1 + common) * pulse_train(t) + 1.6
+    out = 0.3 * (0.006 * common + signal) * pulse_train(t)
+    return t, out, ref_out, ref_in
+
+
+@pytest.mark.parametrize("start_gain", [0.46, 1.67])
+def test_rail_recovery_from_either_rail(start_gain):
+    from benches.balance import RAIL_READ_US, rail_phases
+    tau = 1e-6
+    t, out, ref_out, ref_in = rail_run(start_gain, tau)
+    figures = balance_figures(t, out, ref_out, ref_in, rail_phases(12.0), 0.05, 0.05)
+    final = 1.07 * 0.7
+    expected = tau * np.log(abs(start_gain - final) / (0.02 * final)) + smoothed(tau)
+    assert figures["imbalance"] == pytest.approx([0.6], rel=0.03)
+    recovery = RAIL_READ_US * 1e-6 + figures["settle"][0]
+    assert recovery == pytest.approx(expected, abs=0.06e-6)
+
+
+def test_slow_rail_recovery_reads_long():
+    from benches.balance import rail_phases
+    t, out, ref_out, ref_in = rail_run(0.46, 6e-6)
+    figures = balance_figures(t, out, ref_out, ref_in, rail_phases(12.0), 0.05, 0.05)
+    assert figures["settle"][0] > 5e-6

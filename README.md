@@ -27,8 +27,10 @@ Raman Spectroscopy* (IEEE Journal of Solid-State Circuits, 2021), Section III.
 Every block is a transistor circuit on the kit, the trim search runs in the
 simulation as co-simulated SystemVerilog, and every transistor row of the
 specification has its testbench. The channel was repaired after a review of
-its first cut (see `doc/design_review.rst`). Nothing is drawn yet, so every
-figure below comes from the schematic with estimated wire loads.
+its first cut (see `doc/design_review.rst`). The detector pair and the
+integrator are drawn, and every channel bench simulates their
+capacitance-extracted netlists. The other blocks are simulated as schematics
+with estimated wire loads.
 
 ## Results
 
@@ -166,12 +168,20 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the channel `kernbalance.spice` |
+| `layout/` | the KLayout scripts that draw detpair and agcint from the kit's PCells, and the picture script |
 | `rtl/` | `trim_sar.sv`, the trim search |
 | `benches/` | ngspice testbenches, and the scripts that run the balance bench (trim at 27 C, loop at the corner) and the HD3 bench |
 | `measure/` | the code that turns waveforms into figures |
-| `tests/` | unit tests of `measure/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `tests/` | unit tests of `measure/` and the balance bench's phases, and the planted faults (`tests/faults/`) |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design notes, the design review and the layout pictures |
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/kernbalance.toml` | models | every row of the specification on the whole channel, with detpair and agcint extracted |
+| `signoff/detpair.toml` | analog | DRC, LVS and extraction of detpair, and its DAC step alone (30 samples a corner) |
+| `signoff/agcint.toml` | analog | DRC, LVS and extraction of agcint, its phase margin alone, and a planted layout fault |
+| `signoff/kernbalance-crossings.toml` | models | the subtractor's phase margins where the corner ranges cross |
 
 ## Testbenches
 
@@ -184,7 +194,9 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | power | channel, 1 us of pulses | about 30 s |
 | tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
 | startup | channel from a supply ramp | about 1.5 min |
-| tia_pulse, vga_bw, balance_switch, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `vga-pulse`) | vga_pulse about 14 min |
+| detpair_dac | extracted detpair alone, dark: an operating point at each code | about 10 s |
+| agcint_loop | extracted agcint alone, loop gain by injection, .ac | about 5 s |
+| tia_pulse, vga_bw, balance_switch, balance_rail, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `rail-recovery`, `vga-pulse`) | vga_pulse about 14 min |
 
 The times are wall-clock times of single runs in `signoff sim` and in the
 CI run of 2026-12-21, with eight runs sharing eight cores.
@@ -197,4 +209,24 @@ fallback to find the operating point.
 
 The balance bench in CI covers one step a level (r = 1 to 0.7 at the low
 level, r = 1 to 1.3 at the high level) to keep its CPU time. `make
-balance-full` runs both ratios at both levels, three steps a level.
+balance-full` runs both ratios at both levels, three steps a level, and
+`make rail-recovery` starts the loop from either integrator rail with light
+at r = 0.7. `make crossings` runs each block's shortest bench where the
+corner ranges cross (slow and cold at 3.0 V, fast and hot at 3.0 V, slow
+with best-case passives, fast with worst-case passives).
+
+## Layout
+
+`make gds` draws detpair and agcint into `build/gds/` with the kit's PCells
+(the GDS is not committed). The detector block of detpair is drawn with its
+Signal and Reference halves as mirror images, so every capacitance of one
+half has an equal twin in the other. Its followers, hold and high-pass
+capacitors, high-pass and DAC resistors and the DAC units (with the bias
+diode and the bleeds) are each placed in common centroid, with dummies at
+the array edges. In agcint
+the input pair and its mirror are interleaved ABBA with end dummies, and R1
+and R2 and C1 and C2 are split into units in common centroid. `make
+layout-png` remakes the pictures in `doc/img/`.
+
+![detpair](doc/img/detpair-layout.png)
+![agcint](doc/img/agcint-layout.png)
