@@ -581,45 +581,60 @@ Crossings of the corner ranges
    sub_loop, int_loop, offset, det_swing, power, startup and noise) at
    ss_cold (the specification's slow and cold corner at 3.0 V), ff_hot (ff,
    70 C, 3.0 V), ss_bcs (ss, 70 C, 3.0 V, best-case passives) and ff_wcs
-   (ff, 0 C, 3.6 V, worst-case passives). The run of 2026-12-21
-   (schematic, nominal devices) read:
+   (ff, 0 C, 3.6 V, worst-case passives), with nominal devices. The first
+   run (schematic, 2026-12-21) found the subtractor's margin at 42.2 deg at
+   ff_hot and 38.6 deg at ss_bcs, which was mended (see Subtractor) and is
+   kept as rows. The run of commit fa664a9 (detpair and agcint extracted,
+   the rest schematic, 2026-12-21) read:
 
    ============== ======== ======== ======== ========
    figure         ss_cold  ff_hot   ss_bcs   ff_wcs
    ============== ======== ======== ======== ========
    TIA PM, deg    86.0     85.8     85.5     86.6
-   sub PM, deg    52.4     42.2     38.6     58.6
-   CMFB PM, deg   69.8     59.9     57.2     74.9
-   int PM, deg    62.1     58.1     59.2     60.6
+   sub PM, deg    80.6     66.5     62.8     86.2
+   CMFB PM, deg   94.3     79.7     76.4     97.4
+   int PM, deg    59.6     55.9     56.8     58.4
    noise, pA      4.29     4.92     4.95     4.27
    power, mW      33.6     33.9     33.4     41.3
-   startup, us    32.6     28.5     29.7     37.0
-   offset after   0.69     0.79     0.57     0.71
-   DAC step, mV   1.64     1.37     1.36     1.68
-   swing, mV      107      118      113      114
+   startup, us    32.5     28.5     29.7     37.0
+   offset after   0.67     0.51     0.51     0.66
+   DAC step, mV   1.67     1.39     1.38     1.70
+   DAC DNL, LSB   0.04     0.06     0.06     0.05
+   swing, mV      106      114      111      112
    VGA shape, %   0.52     0.81     1.01     0.46
    top gain       1.67     1.51     1.45     1.83
    ============== ======== ======== ======== ========
 
-   The subtractor's margin at ff_hot and ss_bcs was mended (see
-   Subtractor) and is kept as rows. Power is a row at tt and 3.3 V only;
-   ff_wcs runs at 3.6 V. The VGA's shape figure and its top gain miss the
-   aims of review findings V3 and V6 at ff_hot and ss_bcs, which are listed
-   as pending. Best-case resistors make the sense resistor smallest, so
-   every gain falls by about 9 %: the gain at vmid is 0.97 at ss_bcs, and
-   0.47 to 1.45 still spans r = 0.48 to 1.49 around it, so the loop's range
-   holds. The hd3 row's fixed gain of 1.5 would not be reached there.
+   Every row of the specification holds at the crossings except power at
+   ff_wcs, which runs at 3.6 V while the power row is set at tt and 3.3 V.
+   The VGA's shape figure and its top gain miss the aims of review findings
+   V3 and V6 at ff_hot and ss_bcs, which are listed as pending. Best-case
+   resistors make the sense resistor smallest, so every gain falls by about
+   9 %: the gain at vmid is 0.97 at ss_bcs, and 0.47 to 1.45 still spans
+   r = 0.48 to 1.49 around it, so the loop's range holds. The hd3 row's
+   fixed gain of 1.5 would not be reached there.
+
+Both ratios at both levels (make balance-full)
+   CI's balance bench steps once a level to keep its CPU time. make
+   balance-full steps r from 1 to 1.3, 1.0 and 0.7 at the low level and to
+   0.7, 1.0 and 1.3 at the high level, each held 9 us. The run of commit
+   fa664a9 at tt (detpair and agcint extracted, nominal devices,
+   2026-12-21) read 0.07, 0.11 and 0.41 % at the low level and 0.48, 0.19
+   and 0.17 % at the high level, settling within 1.63 us and rejection of
+   46.9 dB at both levels. It was not run at the other corners or over
+   mismatch.
 
 Recovery from an integrator rail
    After a dark interval the integrator can sit at either rail, which
    takes the Reference gain to 0.49 or 1.48. The balance bench's rail runs
-   (make rail-recovery, schematic, tt, 2026-12-21) start the loop from
-   vint at 0.1 V or vdd - 0.1 V with light at r = 0.7 and no hold. From the
-   low rail the gain stayed near 0.48 for 1.5 us while the integrator left
-   saturation, and was within 2 % of its final value after 2.7 us. From
-   the high rail it was within 2 % after at most 2 us, the earliest time
-   the bench reads. Imbalance after 12 us read 0.42 and 0.44 %, the same as
-   the step runs. These runs start lit, so they skip the check of the
+   (make rail-recovery, tt, 2026-12-21) start the loop from vint at 0.1 V
+   or vdd - 0.1 V with light at r = 0.7 and no hold. On the schematic the
+   gain stayed near 0.48 for 1.5 us while the integrator left saturation,
+   and was within 2 % of its final value 2.7 us after the low rail and at
+   most 2 us (the earliest time the bench reads) after the high rail, with
+   0.42 and 0.44 % of imbalance after 12 us. With detpair and agcint
+   extracted (commit fa664a9) the recoveries read 3.3 and 2.4 us and the
+   imbalance 0.49 and 0.49 %, as in the step runs. These runs start lit, so they skip the check of the
    mismatch draws against the trim; their netlist is the one that the step
    runs check.
 
