@@ -40,9 +40,9 @@ xm8 outn nb m8s vss sg13_hv_nmos w=60u l=1.0u ng=6 m=1
 xrm8 m8s vss vss rppd w=10.00u l=6.410u b=0 m=1
 
 * Miller compensation
-xrz1 x1 z1 vss rppd w=1.00u l=5.000u b=0 m=1 ; 1.3k, well above 1/gm of the output stage: a left-half-plane zero near the crossover
+xrz1 x1 z1 vss rppd w=1.00u l=3.846u b=0 m=1 ; 1k, well above 1/gm of the output stage: a left-half-plane zero near the crossover
 xcc1 z1 outp cap_cmim w=44.72u l=44.72u ; 3.0 pF Miller capacitor, GBW above 200 MHz
-xrz2 x2 z2 vss rppd w=1.00u l=5.000u b=0 m=1
+xrz2 x2 z2 vss rppd w=1.00u l=3.846u b=0 m=1
 xcc2 z2 outn cap_cmim w=44.72u l=44.72u
 
 * common-mode feedback

@@ -206,7 +206,7 @@ benches and rerunning a few of them with more nodes saved. Its findings
      - Thin margins: noise at ff_cold, subtractor phase margin, power.
      - margin
      - Checked after every change; see the README's table. The
-       subtractor's nulling resistor went from 700 Ohm to 1.3 k after the
+       subtractor's nulling resistor went from 700 Ohm to 1 k after the
        crossings run found 38.6 deg at ss_bcs, which also widened its margin
        at the specification's corners.
      - noise, subtractor_stability and power rows

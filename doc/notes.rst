@@ -319,10 +319,29 @@ Phase margin at the crossings, after the summing-node shunts
    smallest, and 70 C makes the output stage slowest. A sweep of the
    nulling resistor (sub_loop bench at the four corners and both
    crossings) read a worst margin of 38.6, 51.6, 62.8 and 71.7 deg with
-   700 Ohm, 1 k, 1.3 k and 1.6 k. With 1.3 k the zero sits near 53 MHz,
-   below the crossover, and the worst case is 62.8 deg at ss_bcs (75.2 deg
-   at tt). Both crossings are kept as rows of the configuration
-   kernbalance-crossings.
+   700 Ohm, 1 k, 1.3 k and 1.6 k. Both crossings are kept as rows of the
+   configuration kernbalance-crossings.
+
+   1.3 k came first, with 62.8 deg at ss_bcs, but the CI run of commit
+   033fabd read 1.19 % of imbalance at ss_hot at the high level and 1.70 %
+   at its first mismatch sample, against 0.70 and 1.41 % before. The loop
+   at ss_hot settles in about 3.5 us while the bench reads the tones from
+   2.5 us after the step, so that reading holds the end of the settling
+   and follows every change in the loop's dynamics. Balance runs at
+   ss_hot (schematic, nominal devices, 2026-12-21) for each compensation:
+
+   ================== ========= ========== ===========
+   Rz, Cc             low level high level worst PM
+   ================== ========= ========== ===========
+   700 Ohm, 3.0 pF    0.51 %    0.54 %     38.6 deg
+   1.3 k, 3.0 pF      0.76 %    1.04 %     62.8 deg
+   1 k, 3.0 pF        0.65 %    0.91 %     51.6 deg
+   850 Ohm, 3.75 pF   0.53 %    1.04 %     49.1 deg
+   850 Ohm, 3.37 pF   0.56 %    0.82 %     47.2 deg
+   ================== ========= ========== ===========
+
+   The nulling resistor is now 1 k, which keeps 6.6 deg over the row at
+   ss_bcs and gives back part of the imbalance.
 
 AGC blocks and trim logic
 -------------------------
@@ -585,7 +604,8 @@ Crossings of the corner ranges
    run (schematic, 2026-12-21) found the subtractor's margin at 42.2 deg at
    ff_hot and 38.6 deg at ss_bcs, which was mended (see Subtractor) and is
    kept as rows. The run of commit fa664a9 (detpair and agcint extracted,
-   the rest schematic, 2026-12-21) read:
+   the rest schematic, the subtractor's nulling resistor at 1.3 k,
+   2026-12-21) read:
 
    ============== ======== ======== ======== ========
    figure         ss_cold  ff_hot   ss_bcs   ff_wcs
@@ -605,7 +625,9 @@ Crossings of the corner ranges
    top gain       1.67     1.51     1.45     1.83
    ============== ======== ======== ======== ========
 
-   Every row of the specification holds at the crossings except power at
+   With the resistor at 1 k the subtractor reads 68.4, 55.3, 51.6 and 74.9
+   deg there (CMFB 83.4, 70.2, 67.1 and 88.9 deg, sub_loop at the four
+   crossings). Every row of the specification holds at the crossings except power at
    ff_wcs, which runs at 3.6 V while the power row is set at tt and 3.3 V.
    The VGA's shape figure and its top gain miss the aims of review findings
    V3 and V6 at ff_hot and ss_bcs, which are listed as pending. Best-case
