@@ -261,6 +261,13 @@ R4, offset bench at the four corners, nominal devices (``make review-r4``,
      - 0.063
      - 15
 
+With detpair and agcint extracted (commit 3d7c2bf, 2026-12-21) the same run
+read 0.19 / 0.96, 0.18 / 0.97, 0.15 / 0.67 and 0.18 / 0.47 mV before and
+after trim at tt, ss_hot, ss_cold and ff_cold, with steps of 1.538, 1.676,
+1.666 and 1.400 mV and a DNL of at most 0.054 LSB. The offset bench now
+holds each DAC code 1 us (see the design notes, "DAC settling in the drawn
+pair").
+
 Over 30 mismatch samples at tt the offset before trim spans 0.15 to 7.94 mV
 and after trim 0.07 to 0.89 mV, with no trim error (offset bench,
 2026-12-21). The first cut read 0.64 mV after trim at tt and at most 0.88 mV

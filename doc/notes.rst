@@ -540,6 +540,17 @@ Stretch row, imbalance of 1 % (imbalance_stretch)
    step of 0.75 mV alone can leave 0.58 %, and the VGA's pulse-top
    compression at low gain (vga_pulse) is the other suspect.
 
+   The CI run of commit 3d7c2bf (detpair and agcint extracted, subtractor
+   nulling resistor 1 k) reads at most 1.13 % over the corners with nominal
+   devices (ss_hot, 0.78 % at ss_cold) and 0.23 to 0.99 % over the mismatch
+   samples except at ss_hot, where all three samples miss (1.07, 1.25 and
+   1.44 %). At ss_hot the loop settles in 3.6 to 3.9 us, and the bench
+   reads the tones from 2.5 us after the step, so the figure there holds
+   the end of the settling as well (see Subtractor, "Phase margin at the
+   crossings"). Steps of 9 us, as in make balance-full, would read the
+   settled figure. They add about a fifth to the balance bench's CPU time,
+   about 3 minutes of CI's 21.7, and have not been tried in CI.
+
 Operating point of the whole channel (noise, power, startup, hd3 and the balance rows)
    In the last sign-off run (schematic, 2026-12-20) the channel's DC
    operating point failed at ss_cold in the noise bench, at tt in the power

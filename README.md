@@ -34,45 +34,56 @@ with estimated wire loads.
 
 ## Results
 
-Figures from `signoff run signoff/kernbalance.toml` on the schematic with
-estimated wire loads, run by CI (`bash .ci/run`) on 2026-12-21 from a fresh
-clone of commit d10f421 under a path with capitals
-(`Projects/KernBalance`), in 746 s on 8 cores. The balance rows take the
-worst of the low level (50 uA weaker input, r = 0.7) and the high level
-(200 uA stronger input, r = 1.3), each after trim at 27 C. Margin is the
-distance from the worst figure to the limit.
+Figures from `signoff run` on every configuration, run by CI (`bash .ci/run`)
+on 2026-12-21 from a fresh clone of commit 3d7c2bf under a path with
+capitals (`Projects/KernBalance`), in 1300 s on 8 cores. The channel rows
+simulate detpair and agcint as their capacitance-extracted layouts and the
+other blocks as schematics with estimated wire loads ("extracted" below).
+The balance rows take the worst of the low level (50 uA weaker input,
+r = 0.7) and the high level (200 uA stronger input, r = 1.3), each after
+trim at 27 C. Margin is the distance from the worst figure to the limit.
 
 | row | limit | tt | worst (where) | margin | source |
 |---|---|---|---|---|---|
-| function_tt, imbalance at tt | <= 2 % | 0.40 % | 0.40 % (tt) | 1.60 % | schematic |
-| function_corners | <= 2 % | 0.40 % | 0.70 % (ss_hot) | 1.30 % | schematic |
-| imbalance, 3 mismatch samples a corner | <= 2 % | 0.40 % | 1.41 % (ss_hot, sample 3) | 0.59 % | schematic |
-| imbalance_stretch (gates nothing) | <= 1 % | 0.40 % | 1.41 % (ss_hot, sample 3), missed | | schematic |
-| settling | <= 5 us | 1.23 us | 3.73 us (ss_hot, sample 3) | 1.28 us | schematic |
-| rejection | >= 30 dB | 49.1 dB | 46.4 dB (ss_cold, sample 1) | 16.4 dB | schematic |
-| agc_overshoot | <= 20 % | 0.08 % | 0.61 % (ss_hot) | 19.4 % | schematic |
-| noise | <= 5 pA/rtHz | 4.56 | 4.98 (ff_cold) | 0.02 | schematic, .noise |
-| hd3 | <= -40 dBc | -53.1 dBc | -50.8 dBc (ss_cold) | 10.8 dB | schematic |
-| power | <= 40 mW | 37.45 mW | 37.45 mW (tt) | 2.55 mW | schematic |
-| offset_before, detector offset before trim | <= 18 mV | 0.09 mV | 7.94 mV (tt, sample 9 of 30) | 10.06 mV | schematic |
-| offset_after, detector offset after trim | <= 1.5 mV | 0.64 mV | 0.89 mV (tt, sample 28 of 30) | 0.61 mV | schematic |
-| dac_step | 1.2 to 1.8 mV | 1.52 mV | 1.49 to 1.55 mV (30 samples) | 0.25 mV | schematic |
-| dac_dnl | <= 0.5 LSB | 0.08 | 0.18 (tt, sample 18) | 0.32 | schematic |
-| tia_stability | >= 45 deg | 86.2 deg | 85.2 deg (ss_hot) | 40.2 deg | schematic |
-| subtractor_stability | >= 45 deg | 48.5 deg | 47.0 deg (ff_cold) | 2.0 deg | schematic |
-| cmfb_stability | >= 45 deg | 66.0 deg | 63.9 deg (ff_cold) | 18.9 deg | schematic |
-| integrator_stability | >= 45 deg | 59.6 deg | 57.8 deg (ff_cold) | 12.8 deg | schematic |
-| startup | <= 50 us | 30.8 us | 36.0 us (ss_hot) | 14.0 us | schematic |
+| function_tt, imbalance at tt | <= 2 % | 0.41 % | 0.41 % (tt) | 1.59 % | extracted |
+| function_corners | <= 2 % | 0.41 % | 1.13 % (ss_hot) | 0.87 % | extracted |
+| imbalance, 3 mismatch samples a corner | <= 2 % | 0.55 % (sample 1) | 1.44 % (ss_hot, sample 1) | 0.56 % | extracted |
+| imbalance_stretch (gates nothing) | <= 1 % | 0.55 % (sample 1) | 1.44 % (ss_hot, sample 1), missed | | extracted |
+| settling | <= 5 us | 1.38 us | 3.90 us (ss_hot, sample 3) | 1.10 us | extracted |
+| rejection | >= 30 dB | 48.4 dB | 44.9 dB (ss_cold, sample 3) | 14.9 dB | extracted |
+| agc_overshoot | <= 20 % | 0.04 % | 0.96 % (ss_hot) | 19.0 % | extracted |
+| noise | <= 5 pA/rtHz | 4.56 | 4.98 (ff_cold) | 0.02 | extracted, .noise |
+| hd3 | <= -40 dBc | -53.4 dBc | -51.1 dBc (ss_cold) | 11.1 dB | extracted |
+| power | <= 40 mW | 37.45 mW | 37.45 mW (tt) | 2.55 mW | extracted |
+| offset_before, detector offset before trim | <= 18 mV | 0.19 mV | 5.92 mV (tt, sample 4 of 30) | 12.08 mV | extracted |
+| offset_after, detector offset after trim | <= 1.5 mV | 0.96 mV | 1.09 mV (tt, sample 29 of 30) | 0.41 mV | extracted |
+| dac_step | 1.2 to 1.8 mV | 1.54 mV | 1.52 to 1.57 mV (30 samples) | 0.23 mV | extracted |
+| dac_dnl | <= 0.5 LSB | 0.05 | 0.12 (tt, sample 7) | 0.38 | extracted |
+| tia_stability | >= 45 deg | 88.1 deg | 85.2 deg (ss_hot) | 40.2 deg | extracted |
+| subtractor_stability | >= 45 deg | 63.3 deg | 61.0 deg (ff_cold) | 16.0 deg | extracted |
+| cmfb_stability | >= 45 deg | 78.2 deg | 75.4 deg (ff_cold) | 30.4 deg | extracted |
+| integrator_stability | >= 45 deg | 57.3 deg | 55.6 deg (ff_cold) | 10.6 deg | extracted |
+| startup | <= 50 us | 30.8 us | 36.0 us (ss_hot) | 14.0 us | extracted |
 | model_agreement, logic rows | | not built | | | |
 
 The tt offsets before and after trim are the nominal run of `make review-r4`
-(2026-12-21), because the CI run of the offset rows uses mismatch samples
-only.
+on commit 3d7c2bf (2026-12-21), because the CI run of the offset rows uses
+mismatch samples only. The drawn blocks' own configurations read:
+
+| configuration, row | limit | worst (where) | source |
+|---|---|---|---|
+| detpair: DRC, LVS | clean, match | clean, match | layout |
+| detpair: detpair_dac_step, 30 samples at each corner | 1.2 to 1.8 mV | 1.36 to 1.71 mV (ff_cold to ss_hot) | extracted |
+| agcint: DRC, LVS, planted fault | clean, match, caught | clean, match, caught by LVS | layout |
+| agcint: integrator_stability, agcint alone | >= 45 deg | 54.2 deg (ff_cold) | extracted |
+| kernbalance-crossings: subtractor and CMFB margins | >= 45 deg | 51.6 and 67.1 deg (ss_bcs) | schematic |
 
 The channel balances to well inside the 2 % limit at every corner and
-mismatch sample, and meets the 1 % stretch row except at ss_hot, where two
-mismatch samples read 1.3 and 1.4 %. The thinnest margins are the noise at
-ff_cold and the subtractor's phase margin at ff_cold.
+mismatch sample, and meets the 1 % stretch row except at ss_hot, where the
+three mismatch samples read 1.07 to 1.44 %. The loop at ss_hot settles in
+3.6 to 3.9 us while the bench reads the tones from 2.5 us after the step, so
+that figure holds the end of the settling. The thinnest margin is the noise
+at ff_cold.
 
 Rows not yet met, and the parts of the specification not yet built, are
 listed in `signoff/pending` with their reasons. The design notes
@@ -91,8 +102,9 @@ The Signal VGA sits at mid gain (1.07).
 
 Two matched peak detectors read the pulse tops at the upper ends of Rs
 through high-pass inputs. Each hold capacitor returns to the complementary
-VGA output, so a detector reads the pulse on both outputs, about 117 mV of
-swing at 50 uA at tt (det_swing bench, schematic, 2026-12-21). An integrator (tau about 255 ns at tt) drives the
+VGA output, so a detector reads the pulse on both outputs, about 115 mV of
+swing at 50 uA at tt (det_swing bench on commit 033fabd, detpair and agcint
+extracted, 2026-12-21). An integrator (tau about 255 ns at tt) drives the
 Reference VGA's control, and the loop settles when both detector outputs are
 equal. A part of each VGA's current is not steered, so its gain stays
 between 0.46 and 1.67 at any control voltage (vga_bw bench at the four
@@ -160,7 +172,7 @@ make balance        # the main job: the balance testbench at the typical corner
 ```
 
 `make test` runs the unit tests of the measurement code alone, and
-`make check` is what CI runs after installing. A whole CI run took 746 s
+`make check` is what CI runs after installing. A whole CI run took 1300 s
 on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 
 ## Layout of the repository
@@ -187,7 +199,7 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 
 | bench | what it runs | time a run at tt |
 |---|---|---|
-| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 5 min |
+| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7 min |
 | offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 1 min |
 | noise | channel in hold at balance, low range, .noise | about 10 s |
 | hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 2 min |
@@ -199,7 +211,11 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | tia_pulse, vga_bw, balance_switch, balance_rail, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `rail-recovery`, `vga-pulse`) | vga_pulse about 14 min |
 
 The times are wall-clock times of single runs in `signoff sim` and in the
-CI run of 2026-12-21, with eight runs sharing eight cores.
+CI run of commit 3d7c2bf, with eight runs sharing eight cores. The
+extracted detpair and agcint make a balance run about 75 % longer than
+their schematics do (balance runs at tt, 2026-12-21). The extracted netlists
+hold every unit device and finger as a device of its own (181 devices in
+detpair against 38 schematic lines) and about 1,100 capacitors.
 
 The balance bench prints the dark detector offset at the operating point of
 its trim netlist and of each loop run (`draw_offset_*`) and fails when they
