@@ -706,18 +706,18 @@ def capacitors():
     via(4, X_VSS, 40.0)
 
     quad(ARRAY_AXIS, HOLD_Y, 35.0, 17.5, 12.0, True, DET, TAPN, ("det_s", "tapn_s", "det_r", "tapn_r"))
-    pair_lines(TAPN, ARRAY_AXIS - 15.0, ARRAY_AXIS + 15.0)
-    for side in (-1, 1):
-        tie_shields(ARRAY_AXIS + side * 15.0, TAPN["vss"][-1] + 1.6, TAPN)
-    label(3, ARRAY_AXIS, TAPN["tapn_s"], "tapn_s")
-    label(3, ARRAY_AXIS, TAPN["tapn_r"], "tapn_r")
+    port_pair(TAPN, ARRAY_AXIS, ("tapn_s", "tapn_r"))
 
     quad(AXIS, HIGHPASS_Y, 25.0, 12.5, 8.4, False, TAP, GATE, ("tap_s", "gs", "tap_r", "gr"))
-    pair_lines(TAP, AXIS - 15.0, AXIS + 15.0)
+    port_pair(TAP, AXIS, ("tap_s", "tap_r"))
+
+
+def port_pair(lines, axis, names):
+    pair_lines(lines, axis - 15.0, axis + 15.0)
     for side in (-1, 1):
-        tie_shields(AXIS + side * 15.0, TAP["vss"][-1] + 1.6, TAP)
-    label(3, AXIS, TAP["tap_s"], "tap_s")
-    label(3, AXIS, TAP["tap_r"], "tap_r")
+        tie_shields(axis + side * 15.0, lines["vss"][-1] + 1.6, lines)
+    for name in names:
+        label(3, axis, lines[name], name)
 
 
 # Wiring between the blocks
