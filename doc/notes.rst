@@ -318,7 +318,7 @@ Phase margin at the crossings, after the summing-node shunts
    read 47.0 to 52.4 deg. Best-case passives make the Miller capacitor
    smallest, and 70 C makes the output stage slowest. A sweep of the
    nulling resistor (sub_loop bench at the four corners and both
-   crossings) read a worst margin of 38.6, 51.6, 62.8 and 71.7 deg with
+   crossings, schematic, 2026-12-21) read a worst margin of 38.6, 51.6, 62.8 and 71.7 deg with
    700 Ohm, 1 k, 1.3 k and 1.6 k. Both crossings are kept as rows of the
    configuration kernbalance-crossings.
 
@@ -411,7 +411,10 @@ Detector swing at the low level
    2026-12-21) reads 116.6, 88.4, 107.3 and 134.4 mV of swing on the Signal
    detector (tt, ss_hot, ss_cold, ff_cold) and 164, 130, 165 and 159 mV of
    gain, so ss_hot still misses 100 mV of swing. No second attempt at it
-   has been made.
+   has been made. With detpair and agcint extracted (det_swing bench on
+   commit 033fabd, 2026-12-21) the swing reads 114.8, 87.1, 105.9 and 132.2
+   mV and the gain 161, 135, 168 and 165 mV, so the half step of 0.75 mV is
+   at most 0.56 % of imbalance.
 
    Without ``rshunt=1e12`` in the options, ff_cold stops at the channel's
    operating point in this bench, as in the other channel benches. With it
@@ -474,13 +477,29 @@ Detector halves that were not alike
    share a source strip, with drains on vdd, in the order S R R, S S R,
    and every dummy sits on vdd. The detector nets run as pairs of Metal3
    lines between vss shields, and each channel of the DAC array has det_s
-   and det_r at its two edges beside their own copy of nb. Every mirrored
-   capacitance of gs, det, tap and tapn now agrees within 0.11 fF, except
+   and det_r at its two edges beside their own copy of nb. In the extracted
+   netlist (signoff extract, 2026-12-21) every mirrored capacitance of gs,
+   det, tap and tapn now agrees within 0.11 fF, except
    det to n4 (0.42 fF), and vrs and vrr differ by 0.5 fF in total, where
    the DAC's switch gates (a bit on one side, vg on the other) and the
    half-step switch are unlike by design. The balance bench at tt then read
    0.47 and 0.13 %, and rejection 46.9 dB at both levels, against 46.6 and
    47.0 dB on the schematic.
+
+   Six follower pairs, three a side, cannot be both common centroid and
+   mirror symmetric, so an unused middle pair was added as a dummy. No
+   mirror-symmetric, common-centroid stripe order of the high-pass
+   resistors let all their Metal2 links fit on the resistor heads, so three
+   links drop to a second Metal2 level through Metal1 jogs; only internal
+   resistor nodes are affected. Moving the buses down left the riser to
+   the n0 bus under the Metal2 minimum area (M2.d), and it now runs 0.25 um
+   past its via.
+
+Row of the drawn pair judged at one corner only
+   The first detpair configuration gave its DAC-step row 30 samples and no
+   corners, and signoff ran it at tt alone, because a row with samples
+   runs at the typical corner unless it names its corners. It now names
+   the four corners.
 
 DAC settling in the drawn pair
    The offset bench read a DNL of 0.25 LSB at tt on the extracted pair
@@ -495,7 +514,8 @@ DAC settling in the drawn pair
    0.4 us after the change. The trim is not affected, because the
    integrator is reset for 1 us after each code. The offset bench now holds
    each code 1 us and reads its last 0.4 us, which gives a DNL of 0.06 LSB
-   at tt on the extracted pair and costs about a quarter more run time.
+   at tt on the extracted pair (offset bench, nominal devices, 2026-12-21)
+   and costs about a quarter more run time.
 
 Channel
 -------
@@ -667,7 +687,10 @@ Recovery from an integrator rail
    most 2 us (the earliest time the bench reads) after the high rail, with
    0.42 and 0.44 % of imbalance after 12 us. With detpair and agcint
    extracted (commit fa664a9) the recoveries read 3.3 and 2.4 us and the
-   imbalance 0.49 and 0.49 %, as in the step runs. These runs start lit, so they skip the check of the
+   imbalance 0.49 and 0.49 %, as in the step runs. The first version of
+   these runs read the gain from 1 us, and the settling figure stopped
+   with its window outside the trace, because it needs 1 us before its
+   step and the gain average another 1 us; they now read from 2 us. These runs start lit, so they skip the check of the
    mismatch draws against the trim; their netlist is the one that the step
    runs check.
 

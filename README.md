@@ -104,14 +104,15 @@ Two matched peak detectors read the pulse tops at the upper ends of Rs
 through high-pass inputs. Each hold capacitor returns to the complementary
 VGA output, so a detector reads the pulse on both outputs, about 115 mV of
 swing at 50 uA at tt (det_swing bench on commit 033fabd, detpair and agcint
-extracted, 2026-12-21). An integrator (tau about 255 ns at tt) drives the
-Reference VGA's control, and the loop settles when both detector outputs are
-equal. A part of each VGA's current is not steered, so its gain stays
-between 0.46 and 1.67 at any control voltage (vga_bw bench at the four
-corners, schematic, 2026-12-21) and never changes sign. The steered share is equalised
-against the straight one, so the response keeps its shape at every gain up
-to 200 MHz, and the pulse tops that the loop balances track the band that
-the lock-in sees.
+extracted, 2026-12-21). An integrator (tau about 255 ns by design, 237 ns in
+the offset bench at tt on commit 3d7c2bf, extracted) drives the Reference
+VGA's control, and the loop settles when both detector outputs are equal. A
+part of each VGA's current is not steered, so its gain stays between 0.46
+and 1.67 at any control voltage (vga_bw bench at the four corners,
+schematic, 2026-12-21) and never changes sign. The steered share is
+equalised against the straight one, so the response keeps its shape at every
+gain up to 200 MHz, and the pulse tops that the loop balances track the band
+that the lock-in sees.
 
 ## Modes
 
@@ -185,7 +186,7 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | `benches/` | ngspice testbenches, and the scripts that run the balance bench (trim at 27 C, loop at the corner) and the HD3 bench |
 | `measure/` | the code that turns waveforms into figures |
 | `tests/` | unit tests of `measure/` and the balance bench's phases, and the planted faults (`tests/faults/`) |
-| `signoff/` | the configurations, the locked limits and the pending list |
+| `signoff/` | the configurations, the include files they share (`signoff/include/`), the locked limits and the pending list |
 | `doc/` | design notes, the design review and the layout pictures |
 
 | configuration | kind | what it judges |
