@@ -8,7 +8,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all rtl gds layout-png test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 vga-pulse crossings rail-recovery clean
+.PHONY: all rtl gds layout-png test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 vga-pulse crossings rail-recovery flow sar-bench model tracking datasheet-plots datasheet-png clean
 
 all: rtl gds
 
@@ -53,6 +53,10 @@ balance: rtl gds
 balance-full: rtl gds
 	$(SIGNOFF) sim signoff/kernbalance.toml balance_full --corner tt
 
+# The trim logic through the stock OpenROAD flow, with its sign-off figures
+flow:
+	bash flow/run.sh
+
 # Runs of the design review, recorded in doc/design_review.rst
 review-r4: rtl gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml offset --corner $$corner --samples 0; done
@@ -81,6 +85,39 @@ rail-recovery: rtl gds
 
 review-c4: rtl gds
 	$(SIGNOFF) sim signoff/kernbalance.toml balance_switch --corner tt --samples 0
+
+# Self-checking trim logic testbench in Icarus
+sar-bench:
+	bash benches/sar_bench.sh
+
+# The real-number model against the transistors at the four corners
+model: rtl gds
+	$(SIGNOFF) sim signoff/kernbalance.toml model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 \
+	  --out build/model
+
+# The model over a 100-pixel line at tt: build/tracking/spec/model_tracking/tt/tracking.txt
+tracking: rtl gds
+	$(SIGNOFF) sim signoff/kernbalance.toml model_tracking --corner tt --out build/tracking
+
+# Datasheet curves in doc/img from four runs at tt. The balance run takes
+# about 40 minutes, so it starts first and the others run beside it, at most
+# three ngspice processes at once.
+DATASHEET := build/datasheet
+
+datasheet-plots: rtl gds
+	@status=0; \
+	$(SIGNOFF) sim signoff/kernbalance.toml balance_full --corner tt -j 1 --out $(DATASHEET)/balance & balance=$$!; \
+	$(SIGNOFF) sim signoff/kernbalance.toml model --corner tt -j 1 --out $(DATASHEET)/model & model=$$!; \
+	$(SIGNOFF) sim signoff/kernbalance.toml model_tracking --corner tt -j 1 --out $(DATASHEET)/tracking || status=1; \
+	$(SIGNOFF) sim signoff/kernbalance.toml noise_spectrum --corner tt -j 1 --out $(DATASHEET)/noise || status=1; \
+	wait $$model || status=1; \
+	wait $$balance || status=1; \
+	if [ $$status != 0 ]; then echo "datasheet-plots: a run failed, no plots made"; exit 1; fi
+	$(MAKE) --no-print-directory datasheet-png
+
+# The plots alone, from the runs already in build/datasheet
+datasheet-png:
+	$(PYTHON) doc/plots.py $(DATASHEET) doc/img
 
 clean:
 	rm -rf build spec

@@ -159,11 +159,11 @@ echo "draw_offset_mv = $&offset_mv"
     return deck
 
 
-def ratio_pwl(ratios, step_us):
+def ratio_pwl(ratios, step_us, start_us=START_WINDOW_US[1]):
     points = ["0 1"]
     level = 1.0
     for k, ratio in enumerate(ratios):
-        t_step = START_WINDOW_US[1] + k * step_us
+        t_step = start_us + k * step_us
         # steps land in the dark gap between two pulses
         t_edge = t_step + 0.012
         points.append(f"{t_edge:.3f}u {level}")
@@ -194,14 +194,15 @@ def loop_phases(ratios, step_us):
     return phases
 
 
-def loop_deck(header, netlist, level, setting, code, step_ns=LOOP_STEPS_NS[0]):
+def loop_deck(header, netlist, level, setting, code, step_ns=LOOP_STEPS_NS[0],
+              start_us=START_WINDOW_US[1]):
     rail = setting.get("rail")
     if rail:
         stop_us = setting["step_us"]
         ratio = f"dc {setting['ratios'][0]}"
     else:
-        stop_us = START_WINDOW_US[1] + setting["step_us"] * len(setting["ratios"])
-        ratio = f"pwl({ratio_pwl(setting['ratios'], setting['step_us'])})"
+        stop_us = start_us + setting["step_us"] * len(setting["ratios"])
+        ratio = f"pwl({ratio_pwl(setting['ratios'], setting['step_us'], start_us)})"
     iref = setting["iref_ua"] * 1e-3
     deck = f"* kernbalance balance: AGC loop, {level} level\n" + channel(header, netlist)
     deck += "\n.include benches/include/pulses.inc\n"
@@ -221,11 +222,12 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
     deck += f"vclk clk_src 0 pwl(0 0 {edges})\n"
     levels = {"agc_hold": f"pwl(0 {high} {HOLD_US}u {high} {HOLD_US + 0.0002}u 0)",
               "code_load": f"pwl(0 0 120n 0 120.2n {high} 280n {high} 280.2n 0)"}
-    if rail:
-        # Hold would reset the integrator, so a rail run starts without it,
-        # from the rail that the initial condition holds at the operating point.
+    start = rail or setting.get("preset")
+    if start:
+        # Hold would reset the integrator, so such a run starts without it,
+        # from the level that the initial condition holds at the operating point.
         del levels["agc_hold"]
-        deck += f".ic v(xdut.xagc.vint)={rail}\n"
+        deck += f".ic v(xdut.xagc.vint)={start}\n"
     if setting["range_hi"]:
         levels["range_hi"] = high
     for bit in range(5):

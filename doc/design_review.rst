@@ -73,8 +73,12 @@ First review
        wrong code without a flag.
      - minor
      - Reference VGA held at vmid in trim; trim_error on an end code.
-     - logic testbench cases with the comparator stuck at either level
-       (not built yet, listed in ``signoff/pending``)
+     - ``sar_bench`` (logic_bench row): the comparator stuck low and stuck
+       high each end at code 0 or 31 with trim_error, and offsets beyond
+       the DAC's span do the same; the planted fault that drops code 31
+       from the check is caught. A first window that rails the integrator
+       raises no flag of its own, as C2 below decided, so only the end
+       codes flag such a trim.
 
 Second review
 -------------
@@ -95,9 +99,10 @@ Second review
      - breaks balance after a dark interval
      - A share of the VGA pair current is not steered, so the gain stays
        positive at any control voltage.
-     - vga_bw bench (gain at vc = vss and vdd). The run with light returning
-       at r = 0.7 from either integrator rail is not built yet and is listed
-       in ``signoff/pending``.
+     - vga_bw bench (gain at vc = vss and vdd), and ``make rail-recovery``
+       (balance_rail bench, tt, detpair and agcint extracted): light at
+       r = 0.7 with the integrator at either rail, recovered in 3.3 and
+       2.4 us with 0.49 % of imbalance after both. Run at tt only.
    * - C2
      - A railed integrator in the first trim window raised trim_error on a
        part that the DAC could correct.

@@ -426,6 +426,76 @@ Unknown logic outputs at the operating point
    half the logic supply, which biased every level shifter halfway, and the
    channel's operating point failed. An unknown now reads low.
 
+Real-number model and trim logic
+--------------------------------
+
+The model (``model/kernbalance.sv``) takes its block figures from runs at the
+corner (``benches/model.py``), so each failure below was found by comparing a
+block run or the model with the transistors.
+
+Model loop twice as slow as the transistors
+   The first model read the detectors' swing from taps driven through Rs by
+   ideal sources, with the summing nodes held. After the low-level step it
+   settled in 2.90 us at tt against 1.325 us for the transistors (dev runs
+   in ``signoff sim``, detpair and agcint extracted, 2026-12-21), with a
+   loop time constant of 0.89 against 0.36 us. The summing nodes are no
+   virtual ground at the pulse harmonics. A subtractor run with the Signal
+   VGA's current alone moved the Reference tap by about as much as the
+   Signal tap's own drop across Rs, so the detectors see a difference of the
+   two VGA currents grown by 1 + 2 times a share of it, where a common change
+   is not grown at all. The detector run now drives the taps as current
+   sources into Rs and the real subtractor, and its skew windows give the
+   share (0.51 at ff_cold to 0.69 at ss_hot). With the share in the model the
+   settling times agree within 1.9 to 9.8 % at the four corners (``make
+   model``, 2026-12-21).
+
+Detector levels read with the integrator held
+   The first detector run read the lit levels in hold. det_s still crept by
+   about 15 mV for a microsecond after the light came on, because in hold
+   R1 is open while R2 keeps charging C2 from det_s, so each level was read
+   while it still moved. The light part of the run now keeps the
+   integrator released, as in the loop, and reads each level 0.3 to 0.6 us
+   after its change. At tt the swing gain moved from 1.60 to 1.65 and the
+   share from 0.63 to 0.59 (``signoff sim``, 2026-12-21).
+
+Half step with the wrong sign in the model
+   The model's DAC first added the half step to det_r - det_s. The logic
+   testbench found every search one code low (59 failures), because the
+   half unit sinks on the Reference side and lowers det_r. The block run
+   reads it as -0.65 mV at tt, and the model takes it with its sign.
+
+Comparator offset of the latch
+   The first comparator run stepped its input from 5 mV below its sample to
+   5 mV above, and the decision never turned. With nominal devices the
+   latch turns at 7 to 9 mV above the sample (charge injection of the
+   sample switch and the latch's own asymmetry). An 8 us trim window ramps
+   vint by about 30 mV for the half step, so this refers back to about
+   0.2 mV at the detectors. The run now steps from -40 to +40 mV in 2 mV.
+
+DAC step in the loop and in the trim
+   The detector run reads 1.30 mV a code at tt (codes 8 to 24, the
+   integrator released), where the offset bench reads 1.54 mV with the
+   integrator in reset. R1 loads det_r only while the integrator runs, and
+   that is how the trim's integration windows see the DAC, so the model
+   takes the released figure.
+
+Time step of the detector run
+   At a 1 ns time step the tops read on the solver's points came out low
+   and the summing share moved by 6 % against a 0.5 ns step (0.668 against
+   0.628 at tt). The run keeps 0.5 ns, which costs about 65 s of its
+   4 minutes.
+
+Stored code loaded after code_load falls
+   The flow's timing checks found that ``load_q`` stays high for two clock
+   cycles after ``code_load`` falls, so ``code_in`` is loaded again in those
+   cycles. The datasheet asks for ``code_in`` to hold from the rise of
+   ``code_load`` until three clock cycles after its fall.
+
+Flow on the trim logic
+   ``check_drc`` is ``drt::check_drc`` in this OpenROAD. A core edge at
+   20.16 um was snapped to the next 3.78 um row (IFP-0028), so every edge of
+   the core now sits on whole sites and rows.
+
 Layout
 ------
 
@@ -674,8 +744,12 @@ Both ratios at both levels (make balance-full)
    fa664a9 at tt (detpair and agcint extracted, nominal devices,
    2026-12-21) read 0.07, 0.11 and 0.41 % at the low level and 0.48, 0.19
    and 0.17 % at the high level, settling within 1.63 us and rejection of
-   46.9 dB at both levels. It was not run at the other corners or over
-   mismatch.
+   46.9 dB at both levels. With the 1 k nulling resistor in the subtractor
+   (the datasheet run, ``make datasheet-plots``, 2026-12-21) it read 0.07,
+   0.12 and 0.38 % at r = 1.3, 1.0 and 0.7 at the low level and 0.45, 0.21
+   and 0.13 % at r = 0.7, 1.0 and 1.3 at the high level, settling within
+   1.55 us, rejection 48.5 and 48.4 dB. It was not run at the other corners
+   or over mismatch.
 
 Recovery from an integrator rail
    After a dark interval the integrator can sit at either rail, which

@@ -114,49 +114,28 @@ equalised against the straight one, so the response keeps its shape at every
 gain up to 200 MHz, and the pulse tops that the loop balances track the band
 that the lock-in sees.
 
-## Modes
+## Real-number model
 
-| mode | set by | Reference VGA control | integrator |
-|---|---|---|---|
-| run | `agc_hold` low, no trim | integrator output | integrating |
-| hold | `agc_hold` high | `gain_set` | reset |
-| trim | `trim_start` pulse, until `trim_done` | vmid | reset and integrate by `trim_sar` |
+`model/kernbalance.sv` mirrors the block diagram in SystemVerilog reals, one
+module a block, and includes `rtl/trim_sar.sv` as it is. The TIA is one pole
+(Rf times Cf), the VGA follows its gain law as a table against control, each
+detector updates once a laser period from the top of its tap above the
+period's mean (swing gain above a knee, attack time constant, bleed slope),
+the integrator integrates det_r - det_s with its time constant and offset,
+and the comparator and DAC take their offset and step. The subtractor's
+summing nodes carry a share of the difference of the two VGA outputs to
+both taps, which the detectors read as a larger imbalance than the output
+shows. The model bench (`benches/model.py`) takes every one of these figures
+from block runs at the corner, trims the model and runs the balance bench's
+low-level step on the model and on the transistors, and prints the
+difference of the two settling times (model_agreement). `make model` runs it
+at the four corners and `make tracking` runs the model over a 100-pixel line.
 
-## Trim sequence
+## Datasheet
 
-Trim is done once at 27 C with both inputs dark (or at one steady,
-unmodulated light level) and `agc_hold` low.
-
-1. Hold `rst_n` low, then release it. The DAC sits at code 16 and the
-   comparator tracks the integrator.
-2. Pulse `trim_start` high for at least two clock cycles of the 10 MHz
-   `clk`.
-3. For each bit from the MSB down, `trim_sar` sets the bit, resets the
-   integrator for 1 us, lets it integrate for 8 us and strobes the
-   comparator, which decides whether the ramp since the end of reset rose.
-   The half-step unit lowers the Reference detector by 0.75 mV during the
-   search, so the result rounds to the nearest code.
-4. After 46.75 us `trim_done` rises with `trim_code[4:0]`. `trim_error`
-   flags a search that ended at code 0 or 31, an offset outside the DAC's
-   span of +/-24 mV.
-5. A stored code is restored later by setting `code_in[4:0]` and holding
-   `code_load` high for at least three clock cycles.
-
-## Ports
-
-| port | dir | description |
-|---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V, ground |
-| vdd_logic | supply | 1.2 V for the trim logic and the low side of the level shifters |
-| in_sig, in_ref | in | photodiode cathodes, about 0.85 V DC |
-| ibias | in | 20 uA sourced into the pin |
-| out_p, out_n | out | differential output to the lock-in demodulator |
-| gain_set | in | Reference VGA control in hold |
-| agc_hold | in | 1.2 V logic, holds the loop and takes the gain from gain_set |
-| range_hi | in | 1.2 V logic, doubles Cf once the weaker input exceeds about 100 uA |
-| clk, rst_n, trim_start | in | 1.2 V logic, trim clock (10 MHz), reset, start of trim |
-| code_in[4:0], code_load | in | 1.2 V logic, a stored trim code |
-| trim_done, trim_error, trim_code[4:0] | out | 1.2 V logic |
+`doc/datasheet.rst` describes the IP for its user: the ports, the modes, the
+trim sequence, the results with the run and source of each figure, and the
+main curves (`make datasheet-plots` remakes them from runs at tt).
 
 ## Getting started
 
@@ -183,11 +162,13 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | `circuits/` | one SPICE subcircuit per block, and the channel `kernbalance.spice` |
 | `layout/` | the KLayout scripts that draw detpair and agcint from the kit's PCells, and the picture script |
 | `rtl/` | `trim_sar.sv`, the trim search |
-| `benches/` | ngspice testbenches, and the scripts that run the balance bench (trim at 27 C, loop at the corner) and the HD3 bench |
+| `model/` | `kernbalance.sv`, the real-number model of the channel |
+| `flow/` | the script and settings that take trim_sar through the stock OpenROAD flow (`flow/README.md`) |
+| `benches/` | ngspice testbenches, the scripts that run the balance, HD3 and model benches, and the SystemVerilog testbenches of the model and the trim logic |
 | `measure/` | the code that turns waveforms into figures |
-| `tests/` | unit tests of `measure/` and the balance bench's phases, and the planted faults (`tests/faults/`) |
+| `tests/` | unit tests of `measure/`, the balance bench's phases and the plot script, and the planted faults (`tests/faults/`) |
 | `signoff/` | the configurations, the include files they share (`signoff/include/`), the locked limits and the pending list |
-| `doc/` | design notes, the design review and the layout pictures |
+| `doc/` | the datasheet, design notes, the design review, the plot script and the pictures |
 
 | configuration | kind | what it judges |
 |---|---|---|
@@ -208,6 +189,10 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
 | startup | channel from a supply ramp | about 1.5 min |
 | detpair_dac | extracted detpair alone, dark: an operating point at each code | about 10 s |
+| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, detector pair and integrator with the subtractor's summing nodes, comparator), the real-number model's trim and low-level step in Icarus, and the same step on transistors | about 4 min |
+| sar_bench | self-checking testbench of trim_sar with the model's detectors, integrator and comparator, in Icarus | about 2 s |
+| sar_flow | trim_sar through the stock OpenROAD flow, then DRC, antenna and slack at the slow and fast corners | about 1.5 min on two cores |
+| model_tracking, noise_spectrum | datasheet runs, not rows (`make tracking`, `make datasheet-plots`) | about 5 min, 10 s |
 | agcint_loop | extracted agcint alone, loop gain by injection, .ac | about 5 s |
 | tia_pulse, vga_bw, balance_switch, balance_rail, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `rail-recovery`, `vga-pulse`) | vga_pulse about 14 min |
 
