@@ -35,11 +35,20 @@ layout-png: gds
 test: rtl gds
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the verdict is each run's last line.
+# Every configuration, whole; the verdict is each run's last line. The
+# channel's configuration holds most of the CPU time, so it starts first and
+# the others run beside it at low priority, on the cores its last runs leave
+# idle. Its report is printed after theirs.
+MAIN_CONFIG := signoff/kernbalance.toml
+
 signoff: rtl gds
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	$(SIGNOFF) run $(MAIN_CONFIG) > build/logs/kernbalance.log 2>&1 & main=$$!; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  nice -n 19 $(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait $$main || status=1; \
+	cat build/logs/kernbalance.log; exit $$status
 
 check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

@@ -18,7 +18,7 @@ TONE_HZ = 5e6
 GAINS = [0.7, 1.5]
 OUT_PEAK_V = 0.5
 DC_MA = 0.1
-SETTINGS = 13
+SETTINGS = 9
 SPAN_V = 0.9
 
 
@@ -68,7 +68,7 @@ def tone_run(header, netlist, workdir, gain_set, amplitude_ma, name):
 .control
 set num_threads=1
 save v(out_p) v(out_n)
-tran 0.5n 2.6u 0 0.5n
+tran 1n 1.82u 0 1n
 let outd = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
@@ -79,7 +79,7 @@ wrdata {name}.txt outd
 """
     run_ngspice(deck, name, workdir)
     t, columns = read_wrdata(Path(workdir) / f"{name}.txt", ["outd"])
-    return harmonic_dbc(t, columns["outd"], TONE_HZ, 0.6e-6, 10)
+    return harmonic_dbc(t, columns["outd"], TONE_HZ, 0.6e-6, 6)
 
 
 def main():

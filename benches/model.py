@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.balance import DEPTH_COMMON, DEPTH_SIGNAL, loop_deck  # noqa: E402
 from benches.channel import ROOT, run_ngspice, run_with_steps  # noqa: E402
 from measure import model as fit  # noqa: E402
-from measure.balance import FINAL_SPAN, SETTLE_BAND, TONE_CYCLE, reference_gain  # noqa: E402
+from measure.balance import FINAL_SPAN, SETTLE_BAND, reference_gain  # noqa: E402
 from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError, settling  # noqa: E402
 
@@ -25,8 +25,8 @@ SENSE_OHMS = 440.0  # the VGA's xrsp and xrsn
 # two tones on both. The loop starts balanced, so the step comes early.
 IREF_UA = 50 / 0.7
 RATIO = 0.7
-START_US = 2.0
-STEP_US = 4.5
+START_US = 1.5
+STEP_US = 4.0
 STEP_SETTING = {"iref_ua": IREF_UA, "range_hi": 0, "ratios": [RATIO], "step_us": STEP_US,
                 "preset": "{0.55*vdd}"}
 LOOP_STEPS_NS = (2, 1.5)
@@ -42,20 +42,20 @@ LAW_STEP_V = 0.05
 DETECTOR_LIGHT_UP = 0.1
 DETECTOR_SKEW = 0.02
 DARK_WINDOWS = [  # (code, half, hold from, release at, read until)
-    (16, 0, 0.0, 0.4, 1.0),
-    (8, 0, 1.0, 1.3, 1.9),
-    (24, 0, 1.9, 2.2, 2.8),
-    (16, 1, 2.8, 3.1, 3.7),
+    (16, 0, 0.0, 0.2, 0.6),
+    (8, 0, 0.6, 0.8, 1.2),
+    (24, 0, 1.2, 1.4, 1.8),
+    (16, 1, 1.8, 2.0, 2.4),
 ]
-LIGHT_ON_US = 3.7
-LIGHT_UP_US = 4.5
-LIGHT_BACK_US = 5.1
+LIGHT_ON_US = 2.4
+LIGHT_UP_US = 3.2
+LIGHT_BACK_US = 3.8
 SKEW_WINDOWS = [  # (Reference top over Signal top, from, read until)
-    (1 + DETECTOR_SKEW, LIGHT_BACK_US, 5.8),
-    (1 - DETECTOR_SKEW, 5.8, 6.5),
+    (1 + DETECTOR_SKEW, LIGHT_BACK_US, 4.5),
+    (1 - DETECTOR_SKEW, 4.5, 5.2),
 ]
-LIGHT_OFF_US = 6.5
-DETECTOR_STOP_US = 6.8
+LIGHT_OFF_US = 5.2
+DETECTOR_STOP_US = 5.5
 HOLDS = [window[2:4] for window in DARK_WINDOWS] + [(LIGHT_ON_US, LIGHT_ON_US + 0.1)]
 READ_SPAN_US = 0.3
 
@@ -351,8 +351,7 @@ def step_settle(path):
     t, columns = read_wrdata(path, ["ref_out", "ref_in"])
     t_step = START_US * 1e-6
     t_end = (START_US + STEP_US) * 1e-6
-    centres, gain = reference_gain(t, columns["ref_out"], columns["ref_in"],
-                                   t_step - FINAL_SPAN - TONE_CYCLE, t_end)
+    centres, gain = reference_gain(t, columns["ref_out"], columns["ref_in"], 0.0, t_end)
     settle, _, _ = settling(centres, gain, t_step, t_end, SETTLE_BAND, FINAL_SPAN)
     return settle * 1e6
 

@@ -17,7 +17,7 @@ rrange_hi range_hi_src range_hi 500
 .control
 set num_threads=1
 save i(vdd) i(vlogic) v(vdd) v(vdd_logic)
-tran 0.1n 1u
+tran 0.5n 1u
 meas tran ivdd avg i(vdd) from=0.2u to=1u
 meas tran ilogic avg i(vlogic) from=0.2u to=1u
 meas tran supply avg v(vdd) from=0.2u to=1u

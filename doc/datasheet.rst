@@ -79,11 +79,12 @@ trim   ``trim_start``, until trim_done   vmid                       reset and in
 =====  ================================  =========================  ==================================
 
 In run mode the loop settles a 30 % step of the ratio to within 2 % in about
-1.3 us at tt and 2 us at ss_hot (nominal devices, model bench). A common
+1.4 us at tt and 2.1 us at ss_hot (nominal devices, transistor step of the
+model bench). A common
 modulation is passed to the output only as imbalance, and the loop follows a
 differential one, so the lock-in frequency should be 2 MHz or more. The loop
-is fastest at ff_cold (a time constant of about 0.3 us, from the model
-bench's settling of 0.95 us), where by estimate a 1 MHz differential tone
+is fastest at ff_cold (a time constant of about 0.35 us, from the model
+bench's settling of 1.08 us), where by estimate a 1 MHz differential tone
 would lose about 11 % to it. That loss was not simulated.
 
 Hold is for characterisation and for a fixed gain. The integrator is held in
@@ -160,7 +161,7 @@ subtractor_stability              >= 45 deg         63.3 deg     61.0 deg (ff_co
 cmfb_stability                    >= 45 deg         78.2 deg     75.4 deg (ff_cold)                  CI, extracted
 integrator_stability              >= 45 deg         57.3 deg     55.6 deg (ff_cold)                  CI, extracted
 startup                           <= 50 us          30.8 us      36.0 us (ss_hot)                    CI, extracted
-model_agreement                   <= 15 %           1.89 %       9.76 % (ss_hot)                     make model, model
+model_agreement                   <= 15 %           5.36 %       9.64 % (ss_hot)                     make model, model
 logic_bench                       0 failures        0                                                sar_bench, RTL
 logic_reset                       0 unknowns        0                                                sar_bench, RTL
 logic_route                       0 violations      0                                                sar_flow, layout
@@ -180,10 +181,10 @@ The model and the transistors settle after the low-level step as follows
 ========  =================  ===================  ==========
 Corner    Transistors (us)   Model (us)           Difference
 ========  =================  ===================  ==========
-tt        1.325              1.300                1.9 %
-ss_hot    2.050              1.850                9.8 %
-ss_cold   1.700              1.600                5.9 %
-ff_cold   0.950              0.975                2.6 %
+tt        1.400              1.325                5.4 %
+ss_hot    2.075              1.875                9.6 %
+ss_cold   1.775              1.625                8.5 %
+ff_cold   1.075              1.025                4.7 %
 ========  =================  ===================  ==========
 
 Figures not met are listed in ``signoff/pending`` with their reasons: the

@@ -49,6 +49,21 @@ CPU time of the whole channel
    uses a smooth clock and runs on the bias and AGC blocks only (see the
    balance bench), in 48 s. The loop costs about 20 s of CPU a microsecond.
 
+CI over its 30 minutes
+   The first CI run with the model, the trim logic's flow and their faults
+   took 2144 s (commit 09538a8, 2026-12-21). The balance runs took 8.5 to
+   9 min each where the architecture allows 8, hd3 took 236 s and power
+   195 s against 1 min each, the model's four runs started only after every
+   other bench, and the configurations ran one after another with the
+   model's fault at the end. hd3 now reads six cycles of its tone at a 1 ns
+   step from a gain table of nine settings (-53.38 and -51.08 dBc at tt and
+   ss_cold, as before), power runs at a 0.5 ns step (37.452 mW, as
+   before), the model's step starts at 1.5 us and its detector run holds
+   shorter dark windows, the model and the flow come first in the channel's
+   configuration, and the model's own row and fault have a configuration
+   of their own that runs beside the channel's with the other small ones,
+   at low priority.
+
 A forward junction in the photodiode model
    The start-up bench first stopped at 4.5 us with the photodiode node
    falling without limit, because the light ramped up with the supply and
@@ -446,8 +461,9 @@ Model loop twice as slow as the transistors
    is not grown at all. The detector run now drives the taps as current
    sources into Rs and the real subtractor, and its skew windows give the
    share (0.51 at ff_cold to 0.69 at ss_hot). With the share in the model the
-   settling times agree within 1.9 to 9.8 % at the four corners (``make
-   model``, 2026-12-21).
+   settling times agree within 4.7 to 9.6 % at the four corners (``make
+   model``, 2026-12-21, the bench as committed). The model settles a little
+   faster than the transistors at every corner but ff_cold.
 
 Detector levels read with the integrator held
    The first detector run read the lit levels in hold. det_s still crept by

@@ -152,7 +152,9 @@ make balance        # the main job: the balance testbench at the typical corner
 ```
 
 `make test` runs the unit tests of the measurement code alone, and
-`make check` is what CI runs after installing. A whole CI run took 1300 s
+`make check` is what CI runs after installing. `make signoff` starts the
+channel's configuration first and runs the others beside it at low
+priority, then prints the channel's report last. A whole CI run took 1300 s
 on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 
 ## Layout of the repository
@@ -176,6 +178,7 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | `signoff/detpair.toml` | analog | DRC, LVS and extraction of detpair, and its DAC step alone (30 samples a corner) |
 | `signoff/agcint.toml` | analog | DRC, LVS and extraction of agcint, its phase margin alone, and a planted layout fault |
 | `signoff/kernbalance-crossings.toml` | models | the subtractor's phase margins where the corner ranges cross |
+| `signoff/kernbalance-model.toml` | models | the real-number model's own settling at tt (a check of the integrator as drawn) and its planted capacitor fault |
 
 ## Testbenches
 
@@ -189,7 +192,8 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
 | startup | channel from a supply ramp | about 1.5 min |
 | detpair_dac | extracted detpair alone, dark: an operating point at each code | about 10 s |
-| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, detector pair and integrator with the subtractor's summing nodes, comparator), the real-number model's trim and low-level step in Icarus, and the same step on transistors | about 4 min |
+| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, detector pair and integrator with the subtractor's summing nodes, comparator), the real-number model's trim and low-level step in Icarus, and the same step on transistors | about 3.5 min |
+| model_alone | the model bench without its transistor step, for the model's own settling row | about 1.5 min |
 | sar_bench | self-checking testbench of trim_sar with the model's detectors, integrator and comparator, in Icarus | about 2 s |
 | sar_flow | trim_sar through the stock OpenROAD flow, then DRC, antenna and slack at the slow and fast corners | about 1.5 min on two cores |
 | model_tracking, noise_spectrum | datasheet runs, not rows (`make tracking`, `make datasheet-plots`) | about 5 min, 10 s |
