@@ -36,19 +36,17 @@ test: rtl gds
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; the verdict is each run's last line. The
-# channel's configuration holds most of the CPU time, so it starts first and
-# the others run beside it at low priority, on the cores its last runs leave
-# idle. Its report is printed after theirs.
-MAIN_CONFIG := signoff/kernbalance.toml
-
+# channel's configuration holds most of the CPU time, and the others run
+# beside it so that no core idles while its last runs finish. Each report
+# is printed once all have ended, in order.
 signoff: rtl gds
-	@mkdir -p build/logs; status=0; \
-	$(SIGNOFF) run $(MAIN_CONFIG) > build/logs/kernbalance.log 2>&1 & main=$$!; \
-	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
-	  nice -n 19 $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	wait $$main || status=1; \
-	cat build/logs/kernbalance.log; exit $$status
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

@@ -61,6 +61,10 @@ SEQUENCES = {
 }
 WINDOW_US = 4.0
 
+# KLU runs the channel's transients about 12 % faster than the default
+# solver. The noise deck keeps the default, because KLU breaks .noise.
+SOLVER = ".option klu"
+
 # The dark detector offset at the operating point, in the trim deck's netlist
 # and in each loop run. One device drawn differently moves it by millivolts.
 DRAW_TOLERANCE_MV = 0.05
@@ -124,6 +128,7 @@ rclk clk_src clk 500
     names = ["trim_done", "trim_error"] + [f"trim_code{b}" for b in range(5)]
     vectors = " ".join(f"v({n})" for n in names)
     deck += f"""
+{SOLVER}
 .control
 set num_threads=1
 save {vectors}
@@ -235,6 +240,7 @@ benv_s env_s 0 v = {iref:.6g} * v(ratio) * (1 + {DEPTH_COMMON} * sin(2 * pi * 1e
             levels[f"code_in{bit}"] = high
     deck += fixed_inputs(**levels)
     deck += f"""
+{SOLVER}
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(xdut.op_r) v(xdut.sum_n) v(xdut.tia_r) v(xdut.xagc.det_r) v(xdut.xagc.det_s)

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.balance import DEPTH_COMMON, DEPTH_SIGNAL, loop_deck  # noqa: E402
+from benches.balance import DEPTH_COMMON, DEPTH_SIGNAL, SOLVER, loop_deck  # noqa: E402
 from benches.channel import ROOT, run_ngspice, run_with_steps  # noqa: E402
 from measure import model as fit  # noqa: E402
 from measure.balance import FINAL_SPAN, SETTLE_BAND, reference_gain  # noqa: E402
@@ -89,6 +89,7 @@ xtia in out rng ib_tia vdd 0 tia
 * VGA input coupling
 xload out 0 cap_cmim w=81.65u l=81.65u
 xwire out 0 cparasitic c=40f
+{SOLVER}
 
 .control
 set num_threads=1
@@ -237,6 +238,7 @@ xw_det_s det_s 0 cparasitic c=20f
 xw_det_r det_r 0 cparasitic c=20f
 xw_vint vint 0 cparasitic c=20f
 xload_vctl vctl 0 cap_cmim w=8u l=8u
+{SOLVER}
 
 .control
 set num_threads=1
@@ -297,6 +299,7 @@ vsmp smp 0 pwl(0 {{vdd}} {COMPARATOR_SAMPLE_US - 0.05:.3f}u {{vdd}} {COMPARATOR_
 vstb stb 0 pwl({" ".join(strobes)})
 xcmp vin smp stb dec ib_cmp vdd 0 latchcomp
 cdec dec 0 10f
+{SOLVER}
 
 .control
 set num_threads=1

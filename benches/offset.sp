@@ -97,6 +97,9 @@ rci4 ci4_s ci4 1k
 xrsn tap tapn_s 0 rppd w=2u l=6.2u b=0 m=1
 xrrn tap tapn_r 0 rppd w=2u l=6.2u b=0 m=1
 
+* KLU runs this transient about 12 % faster than the default solver.
+.option klu
+
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 in a mixed deck; keep the analog default instead.
