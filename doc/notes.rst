@@ -61,8 +61,19 @@ CI over its 30 minutes
    before), the model's step starts at 1.5 us and its detector run holds
    shorter dark windows, the model and the flow come first in the channel's
    configuration, and the model's own row and fault have a configuration
-   of their own that runs beside the channel's with the other small ones,
-   at low priority.
+   of their own. The next CI run (commit fe16396) showed that signoff
+   starts the balance runs first whatever the order, and that the small
+   configurations at low priority waited for the channel's to end, so it
+   was stopped at 19 minutes. A balance loop run took 4 to 4.3 minutes
+   with eight runs side by side, and 2.4 to 3.2 minutes with four. KLU ran the
+   model's transistor step 12 % faster than the default sparse solver
+   (84 against 96 s at tt, the same settling time), so the channel's
+   transient decks now ask for it (noise keeps the default). Every
+   configuration now runs side by side at normal priority. CI then took
+   1494 s (commit 3ff5890). With KLU the balance figures moved a little:
+   function_tt 0.41 to 0.44 %, function_corners 1.13 to 0.94 % at ss_hot,
+   imbalance 1.44 to 1.48 % at ss_hot sample 1, overshoot 0.96 to 0.50 %;
+   offsets, noise, hd3, power and the margins did not move.
 
 A forward junction in the photodiode model
    The start-up bench first stopped at 4.5 us with the photodiode node
@@ -461,8 +472,8 @@ Model loop twice as slow as the transistors
    is not grown at all. The detector run now drives the taps as current
    sources into Rs and the real subtractor, and its skew windows give the
    share (0.51 at ff_cold to 0.69 at ss_hot). With the share in the model the
-   settling times agree within 4.7 to 9.6 % at the four corners (``make
-   model``, 2026-12-21, the bench as committed). The model settles a little
+   settling times agree within 4.7 to 10.7 % at the four corners (CI run
+   of commit 3ff5890). The model settles a little
    faster than the transistors at every corner but ff_cold.
 
 Detector levels read with the integrator held

@@ -35,28 +35,29 @@ with estimated wire loads.
 ## Results
 
 Figures from `signoff run` on every configuration, run by CI (`bash .ci/run`)
-on 2026-12-21 from a fresh clone of commit 3d7c2bf under a path with
-capitals (`Projects/KernBalance`), in 1300 s on 8 cores. The channel rows
+on 2026-12-21 from a fresh clone of commit 3ff5890 under a path with
+capitals (`Projects/KernBalance`), in 1494 s on 8 cores. The channel rows
 simulate detpair and agcint as their capacitance-extracted layouts and the
 other blocks as schematics with estimated wire loads ("extracted" below).
 The balance rows take the worst of the low level (50 uA weaker input,
 r = 0.7) and the high level (200 uA stronger input, r = 1.3), each after
 trim at 27 C. Margin is the distance from the worst figure to the limit.
+Every configuration ended with SIGNOFF PASS.
 
 | row | limit | tt | worst (where) | margin | source |
 |---|---|---|---|---|---|
-| function_tt, imbalance at tt | <= 2 % | 0.41 % | 0.41 % (tt) | 1.59 % | extracted |
-| function_corners | <= 2 % | 0.41 % | 1.13 % (ss_hot) | 0.87 % | extracted |
-| imbalance, 3 mismatch samples a corner | <= 2 % | 0.55 % (sample 1) | 1.44 % (ss_hot, sample 1) | 0.56 % | extracted |
-| imbalance_stretch (gates nothing) | <= 1 % | 0.55 % (sample 1) | 1.44 % (ss_hot, sample 1), missed | | extracted |
-| settling | <= 5 us | 1.38 us | 3.90 us (ss_hot, sample 3) | 1.10 us | extracted |
-| rejection | >= 30 dB | 48.4 dB | 44.9 dB (ss_cold, sample 3) | 14.9 dB | extracted |
-| agc_overshoot | <= 20 % | 0.04 % | 0.96 % (ss_hot) | 19.0 % | extracted |
+| function_tt, imbalance at tt | <= 2 % | 0.44 % | 0.44 % (tt) | 1.56 % | extracted |
+| function_corners | <= 2 % | 0.44 % | 0.94 % (ss_hot) | 1.06 % | extracted |
+| imbalance, 3 mismatch samples a corner | <= 2 % | 0.29 to 0.61 % | 1.48 % (ss_hot, sample 1) | 0.52 % | extracted |
+| imbalance_stretch (gates nothing) | <= 1 % | 0.29 to 0.61 % | 1.48 % (ss_hot, sample 1), missed | | extracted |
+| settling | <= 5 us | 1.38 to 1.45 us | 3.90 us (ss_hot, sample 3) | 1.10 us | extracted |
+| rejection | >= 30 dB | 49.9 to 57.3 dB | 45.1 dB (ss_cold, sample 3) | 15.1 dB | extracted |
+| agc_overshoot | <= 20 % | 0.04 % | 0.50 % (ss_hot) | 19.5 % | extracted |
 | noise | <= 5 pA/rtHz | 4.56 | 4.98 (ff_cold) | 0.02 | extracted, .noise |
 | hd3 | <= -40 dBc | -53.4 dBc | -51.1 dBc (ss_cold) | 11.1 dB | extracted |
 | power | <= 40 mW | 37.45 mW | 37.45 mW (tt) | 2.55 mW | extracted |
 | offset_before, detector offset before trim | <= 18 mV | 0.19 mV | 5.92 mV (tt, sample 4 of 30) | 12.08 mV | extracted |
-| offset_after, detector offset after trim | <= 1.5 mV | 0.96 mV | 1.09 mV (tt, sample 29 of 30) | 0.41 mV | extracted |
+| offset_after, detector offset after trim | <= 1.5 mV | 0.96 mV | 0.91 mV (tt, sample 17 of 30) | 0.59 mV | extracted |
 | dac_step | 1.2 to 1.8 mV | 1.54 mV | 1.52 to 1.57 mV (30 samples) | 0.23 mV | extracted |
 | dac_dnl | <= 0.5 LSB | 0.05 | 0.12 (tt, sample 7) | 0.38 | extracted |
 | tia_stability | >= 45 deg | 88.1 deg | 85.2 deg (ss_hot) | 40.2 deg | extracted |
@@ -64,11 +65,16 @@ trim at 27 C. Margin is the distance from the worst figure to the limit.
 | cmfb_stability | >= 45 deg | 78.2 deg | 75.4 deg (ff_cold) | 30.4 deg | extracted |
 | integrator_stability | >= 45 deg | 57.3 deg | 55.6 deg (ff_cold) | 10.6 deg | extracted |
 | startup | <= 50 us | 30.8 us | 36.0 us (ss_hot) | 14.0 us | extracted |
-| model_agreement, logic rows | | not built | | | |
+| model_agreement, model against transistors on settling | <= 15 % | 5.4 % | 10.7 % (ss_hot) | 4.3 % | model, extracted |
+| logic_bench, failures of the trim testbench | 0 | 0 | 0 | | RTL, Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 | 0 | | RTL, Icarus |
+| logic_route, violations after routing | 0 | 0 | 0 | | layout, OpenROAD |
+| logic_setup, worst setup slack (slow and fast, 5 % derate) | >= 0 ns | | 14.8 ns | 14.8 ns | layout, OpenROAD |
+| logic_hold, worst hold slack (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | layout, OpenROAD |
 
 The tt offsets before and after trim are the nominal run of `make review-r4`
 on commit 3d7c2bf (2026-12-21), because the CI run of the offset rows uses
-mismatch samples only. The drawn blocks' own configurations read:
+mismatch samples only. The other configurations read:
 
 | configuration, row | limit | worst (where) | source |
 |---|---|---|---|
@@ -77,11 +83,20 @@ mismatch samples only. The drawn blocks' own configurations read:
 | agcint: DRC, LVS, planted fault | clean, match, caught | clean, match, caught by LVS | layout |
 | agcint: integrator_stability, agcint alone | >= 45 deg | 54.2 deg (ff_cold) | extracted |
 | kernbalance-crossings: subtractor and CMFB margins | >= 45 deg | 51.6 and 67.1 deg (ss_bcs) | schematic |
+| kernbalance-model: model_settling, the model's own settling at tt | 1.0 to 2.0 us | 1.33 us | model |
+| kernbalance-model: planted capacitor fault | caught | caught by model_settling | model |
+
+Faults planted in copies of the project and caught in that run: the
+subtractor's Miller capacitors at a tenth (subtractor_stability), a swapped
+unit of agcint's input pair (LVS), trim_sar without its error flag at code
+31 (logic_bench), and agcint's integrating capacitors at half their size in
+both layout and schematic, which LVS passes and the model's settling row
+catches (0.80 us against at least 1.0 us at tt in a run of the patched copy).
 
 The channel balances to well inside the 2 % limit at every corner and
 mismatch sample, and meets the 1 % stretch row except at ss_hot, where the
-three mismatch samples read 1.07 to 1.44 %. The loop at ss_hot settles in
-3.6 to 3.9 us while the bench reads the tones from 2.5 us after the step, so
+three mismatch samples read 1.15 to 1.48 %. The loop at ss_hot settles in
+3.8 to 3.9 us while the bench reads the tones from 2.5 us after the step, so
 that figure holds the end of the settling. The thinnest margin is the noise
 at ff_cold.
 
@@ -89,30 +104,6 @@ Rows not yet met, and the parts of the specification not yet built, are
 listed in `signoff/pending` with their reasons. The design notes
 (`doc/notes.rst`) keep each failure and attempt, and `doc/design_review.rst`
 the findings of the reviews with the runs that cover them.
-
-## How the channel works
-
-Each photodiode current is converted by a push-pull shunt-feedback TIA
-(Rf = 2.5 kOhm rsil, Cf = 5 pF, a second 5 pF switched in by `range_hi`).
-An AC-coupled VGA turns the TIA output into a current through a sense
-resistor Rs into the virtual grounds of a fully differential subtractor,
-with the Reference path crossed, so the output is the difference of the two
-paths. A PMOS pair at each VGA output carries its DC, so no DC flows in Rs.
-The Signal VGA sits at mid gain (1.07).
-
-Two matched peak detectors read the pulse tops at the upper ends of Rs
-through high-pass inputs. Each hold capacitor returns to the complementary
-VGA output, so a detector reads the pulse on both outputs, about 115 mV of
-swing at 50 uA at tt (det_swing bench on commit 033fabd, detpair and agcint
-extracted, 2026-12-21). An integrator (tau about 255 ns by design, 237 ns in
-the offset bench at tt on commit 3d7c2bf, extracted) drives the Reference
-VGA's control, and the loop settles when both detector outputs are equal. A
-part of each VGA's current is not steered, so its gain stays between 0.46
-and 1.67 at any control voltage (vga_bw bench at the four corners,
-schematic, 2026-12-21) and never changes sign. The steered share is
-equalised against the straight one, so the response keeps its shape at every
-gain up to 200 MHz, and the pulse tops that the loop balances track the band
-that the lock-in sees.
 
 ## Real-number model
 
@@ -152,10 +143,11 @@ make balance        # the main job: the balance testbench at the typical corner
 ```
 
 `make test` runs the unit tests of the measurement code alone, and
-`make check` is what CI runs after installing. `make signoff` starts the
-channel's configuration first and runs the others beside it at low
-priority, then prints the channel's report last. A whole CI run took 1300 s
-on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
+`make check` is what CI runs after installing. `make signoff` runs every
+configuration side by side and prints their reports in order once all have
+ended. A whole CI run took 1494 s
+on 8 cores, from a fresh clone with an empty HOME (commit 3ff5890,
+2026-12-21).
 
 ## Layout of the repository
 
@@ -184,15 +176,15 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 
 | bench | what it runs | time a run at tt |
 |---|---|---|
-| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7 min |
+| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7.5 min |
 | offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 1 min |
 | noise | channel in hold at balance, low range, .noise | about 10 s |
-| hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 2 min |
+| hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 1.5 min |
 | power | channel, 1 us of pulses | about 30 s |
 | tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
-| startup | channel from a supply ramp | about 1.5 min |
+| startup | channel from a supply ramp | about 1 min |
 | detpair_dac | extracted detpair alone, dark: an operating point at each code | about 10 s |
-| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, detector pair and integrator with the subtractor's summing nodes, comparator), the real-number model's trim and low-level step in Icarus, and the same step on transistors | about 3.5 min |
+| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, detector pair and integrator with the subtractor's summing nodes, comparator), the real-number model's trim and low-level step in Icarus, and the same step on transistors | about 3 min |
 | model_alone | the model bench without its transistor step, for the model's own settling row | about 1.5 min |
 | sar_bench | self-checking testbench of trim_sar with the model's detectors, integrator and comparator, in Icarus | about 2 s |
 | sar_flow | trim_sar through the stock OpenROAD flow, then DRC, antenna and slack at the slow and fast corners | about 1.5 min on two cores |
@@ -201,7 +193,7 @@ on 8 cores, from a fresh clone with an empty HOME (2026-12-21).
 | tia_pulse, vga_bw, balance_switch, balance_rail, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `rail-recovery`, `vga-pulse`) | vga_pulse about 14 min |
 
 The times are wall-clock times of single runs in `signoff sim` and in the
-CI run of commit 3d7c2bf, with eight runs sharing eight cores. The
+CI run of commit 3ff5890, with eight runs or more sharing eight cores. The
 extracted detpair and agcint make a balance run about 75 % longer than
 their schematics do (balance runs at tt, 2026-12-21). The extracted netlists
 hold every unit device and finger as a device of its own (181 devices in
