@@ -60,6 +60,17 @@ HOLDS = [window[2:4] for window in DARK_WINDOWS] + [(LIGHT_ON_US, LIGHT_ON_US + 
 READ_SPAN_US = 0.3
 
 
+BIAS_OUTPUTS = ["ib_tia_s", "ib_tia_r", "ib_vga_s", "ib_vga_r", "ib_sub", "ib_det", "ib_int", "ib_cmp"]
+
+
+def bias(*used):
+    """The bias block, with every output that the deck leaves unused loaded to vdd."""
+    nodes = [name if name in used else f"spare_{name}" for name in BIAS_OUTPUTS]
+    lines = ["iref 0 ibias 20u", f"xbias ibias vmid {' '.join(nodes)} vdd 0 bias"]
+    lines += [f"r{node} {node} vdd 100k" for node in nodes if node.startswith("spare_")]
+    return "\n".join(lines)
+
+
 def skew_reads():
     """Release and end of each skew window as detector_figures takes them, in seconds.
 
@@ -79,13 +90,12 @@ def tia_deck(header, netlist, range_hi):
 .include benches/include/pulses.inc
 
 vdd vdd 0 {{vdd}}
-iref 0 ibias 20u
-xbias ibias vmid ib_tia vdd vdd vdd vdd vdd vdd vdd vdd 0 bias
+{bias("ib_tia_s")}
 venv env 0 {current_ma:.6g}
 xpd in env shape photodiode
 vrng rng_src 0 {rng}
 rrng rng_src rng 1k
-xtia in out rng ib_tia vdd 0 tia
+xtia in out rng ib_tia_s vdd 0 tia
 * VGA input coupling
 xload out 0 cap_cmim w=81.65u l=81.65u
 xwire out 0 cparasitic c=40f
@@ -184,13 +194,7 @@ bshape shape 0 v = time < {LIGHT_ON_US}u ? 1 : (time - 5n - 25n * floor((time - 
 + ? 8.333333333 * sin(pi * (time - 5n - 25n * floor((time - 5n) / 25n)) / 6n) ^ 2 : 0)
 
 vdd vdd 0 {{vdd}}
-iref 0 ibias 20u
-xbias ibias vmid ib1 ib2 ib3 ib4 ib_sub ib_det ib_int ib_cmp vdd 0 bias
-rspare1 ib1 vdd 100k
-rspare2 ib2 vdd 100k
-rspare3 ib3 vdd 100k
-rspare4 ib4 vdd 100k
-rspare5 ib_cmp vdd 100k
+{bias("ib_sub", "ib_det", "ib_int")}
 
 * through the TIA pole
 rpole shape pulse 1k
@@ -281,15 +285,7 @@ def comparator_deck(header, netlist):
 .include {netlist}
 
 vdd vdd 0 {{vdd}}
-iref 0 ibias 20u
-xbias ibias vmid ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib_cmp vdd 0 bias
-rspare1 ib1 vdd 100k
-rspare2 ib2 vdd 100k
-rspare3 ib3 vdd 100k
-rspare4 ib4 vdd 100k
-rspare5 ib5 vdd 100k
-rspare6 ib6 vdd 100k
-rspare7 ib7 vdd 100k
+{bias("ib_cmp")}
 
 * input at vmid plus the steps, through the integrator's output resistance
 vstep step 0 pwl({" ".join(points)})

@@ -197,8 +197,12 @@ level, and both ratios at both levels were run at tt only.
 Curves
 ------
 
-Each curve is made by ``doc/plots.py`` from the runs that ``make
-datasheet-plots`` makes at tt, with detpair and agcint extracted.
+Each curve is made by ``doc/plots.py`` from bench runs at tt with detpair
+and agcint extracted, and the PNG names its run. They were made on
+2026-12-21 by ``make datasheet-plots`` on the benches of commit 5ef7555,
+except the settling curve, which comes from ``make model`` once the step had
+moved to 1.5 us (commit fe16396). These runs used ngspice's default sparse
+solver, where the CI run above used KLU for the transients.
 
 .. figure:: img/vga-gain.png
 
