@@ -41,7 +41,8 @@ complementary VGA outputs, so each detector reads both. The integrator
 equal. The summing nodes are no virtual ground at the pulse harmonics: each
 carries a part of the difference of the two VGA currents, which adds to one
 tap and subtracts from the other, so the detectors see an imbalance grown by
-about 2.2 times (the model bench's block runs read a share of 0.51 to 0.69 of
+about 2.2 times (the model bench's block runs in the CI run of commit
+3ff5890 read a share of 0.51 to 0.69 of
 each VGA's own drop). A 5-bit offset DAC in the detector pair, set by the
 trim logic, cancels the offset of the detectors and the integrator, which
 would otherwise become imbalance.
@@ -84,12 +85,15 @@ the model bench), and in up to 3.9 us at ss_hot over mismatch (balance
 bench). A common
 modulation is passed to the output only as imbalance, and the loop follows a
 differential one, so the lock-in frequency should be 2 MHz or more. The loop
-is fastest at ff_cold (a time constant of about 0.35 us, from the model
-bench's settling of 1.08 us), where by estimate a 1 MHz differential tone
+is fastest at ff_cold (a time constant of about 0.35 us, from the 1.08 us
+settling of the model bench's transistor step in the CI run of commit
+3ff5890, extracted), where by estimate a 1 MHz differential tone
 would lose about 11 % to it. That loss was not simulated.
 
 Hold is for characterisation and for a fixed gain. The integrator is held in
-reset and the Reference gain follows ``gain_set`` over 0.47 to 1.66 (tt).
+reset and the Reference gain follows ``gain_set`` over 0.47 to 1.66 (tt,
+the VGA schematic in the model bench's block run of ``make
+datasheet-plots``).
 ``range_hi`` must be set once the weaker input exceeds about 100 uA mean and
 cleared below it. Both paths switch together.
 
@@ -115,7 +119,8 @@ any level.
 4. After 46.75 us (at 10 MHz) ``trim_done`` rises and ``trim_code`` holds
    the code. ``trim_error`` flags a search that ended at code 0 or 31, which
    is an offset beyond the DAC's span (about -21 to +19 mV at tt, 1.30 mV a
-   code as the running integrator sees it) or a comparator stuck at either
+   code as the running integrator sees it in the model bench's detector
+   run of the CI run of commit 3ff5890, extracted) or a comparator stuck at either
    level.
 5. A stored code is restored by setting ``code_in`` and holding
    ``code_load`` high for at least three clock cycles. ``code_in`` must hold

@@ -489,20 +489,23 @@ Half step with the wrong sign in the model
    The model's DAC first added the half step to det_r - det_s. The logic
    testbench found every search one code low (59 failures), because the
    half unit sinks on the Reference side and lowers det_r. The block run
-   reads it as -0.65 mV at tt, and the model takes it with its sign.
+   reads it as -0.65 mV at tt (model bench, ``signoff sim``, 2026-12-21,
+   detpair and agcint extracted), and the model takes it with its sign.
 
 Comparator offset of the latch
    The first comparator run stepped its input from 5 mV below its sample to
    5 mV above, and the decision never turned. With nominal devices the
-   latch turns at 7 to 9 mV above the sample (charge injection of the
+   latch turns at 7 to 9 mV above the sample (``make model``, 2026-12-21,
+   schematic latchcomp) (charge injection of the
    sample switch and the latch's own asymmetry). An 8 us trim window ramps
    vint by about 30 mV for the half step, so this refers back to about
    0.2 mV at the detectors. The run now steps from -40 to +40 mV in 2 mV.
 
 DAC step in the loop and in the trim
    The detector run reads 1.30 mV a code at tt (codes 8 to 24, the
-   integrator released), where the offset bench reads 1.54 mV with the
-   integrator in reset. R1 loads det_r only while the integrator runs, and
+   integrator released; model bench, ``signoff sim``, 2026-12-21,
+   extracted), where the offset bench reads 1.54 mV with the integrator in
+   reset (``make review-r4`` on commit 3d7c2bf, extracted). R1 loads det_r only while the integrator runs, and
    that is how the trim's integration windows see the DAC, so the model
    takes the released figure.
 
