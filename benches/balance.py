@@ -8,8 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.channel import channel, fixed_inputs, run_ngspice, run_with_steps  # noqa: E402
-from measure.balance import balance_figures  # noqa: E402
+from benches.channel import channel, fixed_inputs, print_cpu, run_ngspice, run_with_steps  # noqa: E402
+from measure.balance import balance_figures, unsettled  # noqa: E402
 from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -286,7 +286,9 @@ def main(levels):
     print(f"trim_code = {code}")
     print(f"trim_error = {int(bits['v(trim_error)'])}")
 
-    worst = {"imbalance": [], "rejection": [], "settle": [], "overshoot": []}
+    worst = {"imbalance": [], "rejection": [], "settle": [], "overshoot": [], "drift": [],
+             "window_lead": []}
+    problems = []
     for level, setting in levels.items():
         run_with_steps(lambda step: loop_deck(header, netlist, level, setting, code, step),
                        LOOP_STEPS_NS, f"loop_{level}", workdir)
@@ -307,21 +309,31 @@ def main(levels):
                                   phases, DEPTH_COMMON, DEPTH_SIGNAL)
         for key, values in figures.items():
             worst[key].extend(values)
+        problems += [f"{level} level, {problem}" for problem in unsettled(figures)]
         if setting.get("rail"):
             print(f"imbalance_{level}_pct = {figures['imbalance'][0]:.4f}")
             print(f"recovery_{level}_us = {RAIL_READ_US + figures['settle'][0] * 1e6:.3f}")
+            print(f"drift_{level}_pct = {figures['drift'][0]:.4f}")
             continue
         print(f"rejection_{level}_db = {figures['rejection'][0]:.3f}")
-        for ratio, imbalance, settle in zip(setting["ratios"], figures["imbalance"], figures["settle"]):
+        for ratio, imbalance, settle, drift, lead in zip(setting["ratios"], figures["imbalance"],
+                                                         figures["settle"], figures["drift"],
+                                                         figures["window_lead"]):
             tag = f"{level}_r{round(ratio * 100):03d}"
             print(f"imbalance_{tag}_pct = {imbalance:.4f}")
             print(f"settle_{tag}_us = {settle * 1e6:.3f}")
+            print(f"drift_{tag}_pct = {drift:.4f}")
+            print(f"window_lead_{tag}_us = {lead * 1e6:.3f}")
 
     print(f"imbalance_pct = {max(worst['imbalance']):.4f}")
     if worst["rejection"]:
         print(f"rejection_db = {min(worst['rejection']):.3f}")
         print(f"settle_us = {max(worst['settle']) * 1e6:.3f}")
         print(f"overshoot_pct = {max(worst['overshoot']):.3f}")
+    print(f"drift_pct = {max(worst['drift']):.4f}")
+    print(f"window_lead_us = {min(worst['window_lead']) * 1e6:.3f}")
+    if problems:
+        raise MeasureError("; ".join(problems))
 
 
 if __name__ == "__main__":
@@ -330,3 +342,5 @@ if __name__ == "__main__":
     except (MeasureError, RuntimeError, KeyError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu()

@@ -1,6 +1,7 @@
 """Decks around the whole channel for the script testbenches."""
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -99,3 +100,10 @@ def run_with_steps(make_deck, steps_ns, name, workdir):
         except TimestepError as error:
             print(f"{name}: {error}", file=sys.stderr)
     raise RuntimeError(f"{name} stalled at every time step tried")
+
+
+def print_cpu():
+    """CPU seconds of this bench and of every simulation it ran, for the CI table."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime:.2f}")

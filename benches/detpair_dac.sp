@@ -75,5 +75,7 @@ let dnl_lsb = worst
 echo "step_mv = $&step_mv"
 echo "mid_offset_mv = $&mid_mv"
 echo "dnl_lsb = $&dnl_lsb"
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.channel import channel, fixed_inputs, run_ngspice  # noqa: E402
+from benches.channel import channel, fixed_inputs, print_cpu, run_ngspice  # noqa: E402
 from measure.distortion import harmonic_dbc  # noqa: E402
 from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
@@ -114,3 +114,5 @@ if __name__ == "__main__":
     except (MeasureError, RuntimeError, KeyError, OSError) as error:
         print(f"hd3: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu()

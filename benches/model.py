@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.balance import DEPTH_COMMON, DEPTH_SIGNAL, SOLVER, loop_deck  # noqa: E402
-from benches.channel import ROOT, run_ngspice, run_with_steps  # noqa: E402
+from benches.channel import ROOT, print_cpu, run_ngspice, run_with_steps  # noqa: E402
 from measure import model as fit  # noqa: E402
 from measure.balance import FINAL_SPAN, SETTLE_BAND, reference_gain  # noqa: E402
 from measure.ngspice import read_wrdata  # noqa: E402
@@ -20,15 +20,20 @@ from measure.waveform import MeasureError, settling  # noqa: E402
 
 SENSE_OHMS = 440.0  # the VGA's xrsp and xrsn
 
-# Light of the step, as the balance bench's low level: the Reference input
-# at 71.4 uA, the Signal input falling from r = 1 to r = 0.7, the bench's
-# two tones on both. The loop starts balanced, so the step comes early.
+# Light of the steps, as the balance bench's two levels. At the low level the
+# Reference input carries 71.4 uA and the Signal input falls from r = 1 to
+# r = 0.7; at the high level the Reference carries 153.8 uA in the high range
+# and the Signal rises to r = 1.3. Both carry the bench's two tones. The
+# loop starts balanced, so the step comes early.
 IREF_UA = 50 / 0.7
-RATIO = 0.7
 START_US = 1.5
 STEP_US = 4.0
-STEP_SETTING = {"iref_ua": IREF_UA, "range_hi": 0, "ratios": [RATIO], "step_us": STEP_US,
-                "preset": "{0.55*vdd}"}
+LEVELS = {
+    "low": {"iref_ua": IREF_UA, "range_hi": 0, "ratios": [0.7], "step_us": STEP_US,
+            "preset": "{0.55*vdd}"},
+    "high": {"iref_ua": 200 / 1.3, "range_hi": 1, "ratios": [1.3], "step_us": STEP_US,
+             "preset": "{0.55*vdd}"},
+}
 LOOP_STEPS_NS = (2, 1.5)
 
 # VGA law: control from 0 to vdd in 50 mV steps, small signal at 5 MHz
@@ -355,8 +360,12 @@ def step_settle(path):
     return settle * 1e6
 
 
-def block_parameters(header, netlist, workdir, vdd):
-    """Run every block at the corner and return the model's parameters."""
+def block_parameters(header, netlist, workdir, vdd, levels):
+    """Run every block at the corner and return the model's parameters at each level.
+
+    The detector pair and the integrator run at each level's pulse top, so
+    the detectors' swing gain and knee are read where the loop works.
+    """
     # TIA, both ranges
     tia = {}
     for range_hi in (0, 1):
@@ -378,19 +387,23 @@ def block_parameters(header, netlist, workdir, vdd):
     gain_mid = float(np.interp(vmid, control, gain))
     print(f"vga_gain_vmid = {gain_mid:.4f}")
 
-    # detector pair and integrator at the low level's top
-    top_v = gain_mid * ohms * IREF_UA * 1e-6 * fit.train_top(tau_low)
-    run_ngspice(detector_deck(header, netlist, top_v, tau_low), "detector", workdir)
-    t, columns = read_wrdata(workdir / "detector.txt",
-                             ["drop_s", "drop_r", "v(det_s)", "v(det_r)", "v(vint)"])
-    columns = {"ts": columns["drop_s"], "tr": columns["drop_r"], "det_s": columns["v(det_s)"],
-               "det_r": columns["v(det_r)"], "vint": columns["v(vint)"]}
-    detector = fit.detector_figures(
-        t, columns, [(c, h, r * 1e-6, s * 1e-6) for c, h, _, r, s in DARK_WINDOWS],
-        (LIGHT_ON_US * 1e-6, LIGHT_UP_US * 1e-6, LIGHT_BACK_US * 1e-6, LIGHT_OFF_US * 1e-6),
-        skew_reads(), READ_SPAN_US * 1e-6)
-    for name, value in detector.items():
-        print(f"{name} = {value:.6g}")
+    # detector pair and integrator at each level's top
+    detectors = {}
+    for level, setting in levels.items():
+        tau = tau_high if setting["range_hi"] else tau_low
+        top_v = gain_mid * ohms * setting["iref_ua"] * 1e-6 * fit.train_top(tau)
+        run_ngspice(detector_deck(header, netlist, top_v, tau), f"detector_{level}", workdir)
+        t, columns = read_wrdata(workdir / "detector.txt",
+                                 ["drop_s", "drop_r", "v(det_s)", "v(det_r)", "v(vint)"])
+        columns = {"ts": columns["drop_s"], "tr": columns["drop_r"], "det_s": columns["v(det_s)"],
+                   "det_r": columns["v(det_r)"], "vint": columns["v(vint)"]}
+        detectors[level] = fit.detector_figures(
+            t, columns, [(c, h, r * 1e-6, s * 1e-6) for c, h, _, r, s in DARK_WINDOWS],
+            (LIGHT_ON_US * 1e-6, LIGHT_UP_US * 1e-6, LIGHT_BACK_US * 1e-6, LIGHT_OFF_US * 1e-6),
+            skew_reads(), READ_SPAN_US * 1e-6)
+        suffix = "" if level == "low" else f"_{level}"
+        for name, value in detectors[level].items():
+            print(f"{name}{suffix} = {value:.6g}")
 
     # comparator
     log = run_ngspice(comparator_deck(header, netlist), "comparator", workdir)
@@ -401,38 +414,54 @@ def block_parameters(header, netlist, workdir, vdd):
                                          [int(float(dec) > vdd / 2) for _, dec in points])
     print(f"comparator_offset_mv = {threshold * 1e3:.3f}")
 
-    return {
+    common = {
         "TiaOhms": ohms, "TiaTauLowNs": tau_low, "TiaTauHighNs": tau_high,
         "VgaLawFile": "vga_law.txt", "CouplingNs": COUPLING_NS,
+        "RailLowV": RAIL_MARGIN_V, "RailHighV": vdd - RAIL_MARGIN_V,
+        "ComparatorOffsetV": threshold, "VmidV": vmid, "GainSetV": vmid, "PresetV": vmid,
+        "ReferenceA": IREF_UA * 1e-6}
+    return {level: dict(common, **{
         "DarkSignalV": detector["dark_signal_v"], "DarkReferenceV": detector["dark_reference_v"],
         "SwingGain": detector["swing_gain"], "KneeV": detector["knee_v"],
         "AttackNs": detector["attack_ns"], "DecayVPerUs": detector["decay_v_per_us"],
         "IntegratorTauNs": detector["integrator_tau_ns"],
         "IntegratorOffsetV": detector["integrator_offset_v"],
-        "RailLowV": RAIL_MARGIN_V, "RailHighV": vdd - RAIL_MARGIN_V,
         "DacStepV": detector["dac_step_v"], "DacHalfV": detector["dac_half_v"],
-        "SummingShare": detector["summing_share"], "ComparatorOffsetV": threshold,
-        "VmidV": vmid, "GainSetV": vmid, "PresetV": vmid, "ReferenceA": IREF_UA * 1e-6}
+        "SummingShare": detector["summing_share"]}) for level, detector in detectors.items()}
 
 
 def step(header, netlist, workdir, parameters, transistors=True):
-    """The model's step, and the transistors' at the same corner unless told not to."""
-    compile_model(workdir, dict(parameters, Ratio=RATIO, StartUs=START_US, StepUs=STEP_US,
-                                DepthCommon=DEPTH_COMMON, DepthSignal=DEPTH_SIGNAL))
-    code, error = run_model(workdir)
-    print(f"trim_code = {code}")
-    print(f"trim_error = {error}")
-    model_settle = step_settle(workdir / "model_step.txt")
-    print(f"settle_us = {model_settle:.3f}")
-    if not transistors:
-        return
+    """The model's steps, and the transistors' at the same corner unless told not to.
 
-    # transistors: the same step with the model's code
-    run_with_steps(lambda step: loop_deck(header, netlist, "step", STEP_SETTING, code, step, START_US),
-                   LOOP_STEPS_NS, "loop_step", workdir)
-    transistor_settle = step_settle(workdir / "loop_step.txt")
-    print(f"transistor_settle_us = {transistor_settle:.3f}")
-    print(f"settle_error_pct = {fit.settle_error_pct(model_settle, transistor_settle):.2f}")
+    The model alone runs the low level's step, which its own row judges. With
+    the transistors, both levels' steps run on both, and the agreement is the
+    worse of the two.
+    """
+    errors = []
+    for level, setting in LEVELS.items() if transistors else [("low", LEVELS["low"])]:
+        compile_model(workdir, dict(parameters[level], Ratio=setting["ratios"][0], StartUs=START_US,
+                                    StepUs=STEP_US, RangeHigh=setting["range_hi"],
+                                    ReferenceA=setting["iref_ua"] * 1e-6,
+                                    DepthCommon=DEPTH_COMMON, DepthSignal=DEPTH_SIGNAL,
+                                    WaveFile=f"model_{level}.txt"))
+        code, error = run_model(workdir)
+        print(f"trim_code = {code}")
+        print(f"trim_error = {error}")
+        model_settle = step_settle(workdir / f"model_{level}.txt")
+        print(f"settle_{level}_us = {model_settle:.3f}")
+        if level == "low":
+            print(f"settle_us = {model_settle:.3f}")
+        if not transistors:
+            return
+
+        # transistors: the same step with the model's code
+        run_with_steps(lambda step: loop_deck(header, netlist, level, setting, code, step, START_US),
+                       LOOP_STEPS_NS, f"loop_{level}", workdir)
+        transistor_settle = step_settle(workdir / f"loop_{level}.txt")
+        errors.append(fit.settle_error_pct(model_settle, transistor_settle))
+        print(f"transistor_settle_{level}_us = {transistor_settle:.3f}")
+        print(f"settle_error_{level}_pct = {errors[-1]:.2f}")
+    print(f"settle_error_pct = {max(errors):.2f}")
 
 
 def tracking(workdir, parameters):
@@ -455,11 +484,12 @@ def main(run):
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    parameters = block_parameters(header, netlist, workdir, vdd)
+    levels = LEVELS if run == "step" else {"low": LEVELS["low"]}
+    parameters = block_parameters(header, netlist, workdir, vdd, levels)
     if run in ("step", "alone"):
         step(header, netlist, workdir, parameters, transistors=(run == "step"))
     elif run == "tracking":
-        tracking(workdir, parameters)
+        tracking(workdir, parameters["low"])
     else:
         raise KeyError(f"no model run named {run}")
 
@@ -470,3 +500,5 @@ if __name__ == "__main__":
     except (MeasureError, RuntimeError, KeyError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu()

@@ -1,5 +1,5 @@
-// Model testbench: a dark trim, then either the balance bench's low-level
-// step or a line of pixels
+// Model testbench: a dark trim, then either one of the balance bench's
+// steps or a line of pixels
 
 `timescale 1ns / 1ps
 
@@ -28,6 +28,7 @@ module model_tb #(
     parameter real GainSetV = 1.815,
     // light: Reference current, the ratio after the step, and the tones
     parameter real ReferenceA = 71.43e-6,
+    parameter int RangeHigh = 0,
     parameter real Ratio = 0.7,
     parameter real StartUs = 2.0,
     parameter real StepUs = 6.5,
@@ -132,7 +133,7 @@ module model_tb #(
   initial begin
     gain_set = GainSetV;
     agc_hold = 1'b0;
-    range_hi = 1'b0;
+    range_hi = (RangeHigh != 0);
     code_in = 5'd0;
     code_load = 1'b0;
     trim_start = 1'b0;

@@ -29,5 +29,7 @@ let in_pa = inoise_spectrum[1] * 1e12
 let out_nv = onoise_spectrum[1] * 1e9
 echo "in_pa = $&in_pa"
 echo "out_nv = $&out_nv"
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

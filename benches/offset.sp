@@ -208,5 +208,7 @@ echo "dnl_lsb = $&dnl_lsb"
 echo "trim_code = $&code_found"
 echo "trim_error = $&error_found"
 echo "tau_ns = $&tau_ns"
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

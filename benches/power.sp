@@ -29,5 +29,7 @@ meas tran logic avg v(vdd_logic) from=0.2u to=1u
 * and is not the channel's own power.
 let power_mw = 1e3 * (-supply * (ivdd + 0.2e-3) - logic * ilogic)
 echo "power_mw = $&power_mw"
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -13,3 +13,6 @@ vvp -n "$run_dir/sar_bench.vvp" | tee "$run_dir/sar_bench.log"
 # A run cut short prints no figures, which must not read as a pass.
 grep -q '^failures = [0-9]' "$run_dir/sar_bench.log"
 grep -q '^reset_unknowns = [0-9]' "$run_dir/sar_bench.log"
+
+# CPU time of this run, for the CI table
+sed 's/.*) //' /proc/$$/stat | awk -v tick="$(getconf CLK_TCK)" '{printf "cpu_s = %.2f\n", ($12 + $13 + $14 + $15) / tick}'

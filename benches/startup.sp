@@ -36,5 +36,7 @@ set wr_vecnames
 wrdata startup.txt v(xdut.vmid) v(xdut.tia_s) v(xdut.tia_r) v(xdut.op_s) v(xdut.op_r)
 + v(xdut.on_s) v(xdut.on_r) v(xdut.sum_p) v(xdut.sum_n) v(out_p) v(out_n)
 + v(xdut.xagc.det_s) v(xdut.xagc.det_r) v(xdut.vctl) v(in_sig) v(in_ref)
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

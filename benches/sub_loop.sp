@@ -115,5 +115,7 @@ foreach mode 1 2
     echo "cm_crossover_mhz = $&fcm"
   end
 end
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -89,6 +89,8 @@ foreach range 0 1
     echo "in_pa = $&in_pa"
   end
 end
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

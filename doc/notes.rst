@@ -75,6 +75,47 @@ CI over its 30 minutes
    imbalance 1.44 to 1.48 % at ss_hot sample 1, overshoot 0.96 to 0.50 %;
    offsets, noise, hd3, power and the margins did not move.
 
+CI from a machine with two cores
+   A review of the signed-off channel timed CI at about 190 CPU minutes,
+   against the 240 that two cores give in CI's 120 minutes, before any
+   block of the signal path is drawn. The extracted detpair and agcint
+   were the largest lever. Magic extracts every finger and every DAC unit
+   as a device of its own (124 MOS in detpair, 79 in agcint), where the
+   schematics give most of them one line with ``m``. ``make extracted`` now
+   takes signoff's extraction of each drawn block and merges the parallel
+   fingers of each device into one (``layout/merge_parallel.py``: same
+   terminals, model, length and finger width; widths, finger counts and
+   junction areas summed; shorted dummy resistors dropped; every capacitor
+   kept), which leaves 30 and 52 devices. signoff matches that netlist
+   against the schematic and checks its capacitance before any bench
+   simulates it. Short runs of one loop deck at tt (2 us, one core each,
+   2026-12-21) took 20.0 s with Magic's netlists, 13.5 s merged and 12.7 s
+   with the schematics. A whole balance run at tt and ss_hot (``signoff
+   sim``, two runs side by side) took 3.8 minutes a run against 4.5 with
+   Magic's netlists, and read the same figures to within 0.05 % points
+   (0.424 against 0.437 % at the low level at tt, 0.980 against 0.936 % at
+   the high level at ss_hot, settling unchanged). An offset sample now
+   takes 31 to 36 s and a DAC run of the drawn pair alone 2 s, against 54 s
+   and 10 s. A larger maximum time step did not help: the low-level loop
+   run at tt took 87, 82 and 83 s at 2, 3 and 4 ns, because the pulses'
+   truncation error, not the step limit, sets most of the points. Every
+   bench now prints its own CPU time (``cpu_s``), and CI prints a table of
+   them with its own CPU time (``benches/cpu_table.py``).
+
+Settling read against a moving final value
+   The balance bench read the settling time against the mean gain of the
+   last microsecond of each step, and the imbalance from the last 4 us,
+   whatever the loop did before. At ss_hot the high level's gain still rose
+   about 0.4 % over that last microsecond of its 6.5 us step, so the
+   settling time came out short, and the tone window opened 1 us before the
+   loop had settled (3.5 us against 2.5 us, balance run at ss_hot on the
+   merged extraction, 2026-12-21). The bench now prints for every step how
+   far the gain moves over the final microsecond (a straight line fitted
+   over it, ``drift_*_pct``) and how long after the settling time the tone
+   window opens (``window_lead_*_us``), and it fails when the drift exceeds
+   0.5 % (a quarter of the 2 % band) or the window opens before the loop
+   has settled.
+
 A forward junction in the photodiode model
    The start-up bench first stopped at 4.5 us with the photodiode node
    falling without limit, because the light ramped up with the supply and

@@ -176,8 +176,8 @@ def load(root):
         "runs": runs,
         "law": (control, gain, [(ratio, target, control_at_gain(control, gain, target))
                                 for ratio, target in zip(RATIOS, targets)]),
-        "steps": {"transistors": gain_step(runs["model"] / "loop_step.txt"),
-                  "model": gain_step(runs["model"] / "model_step.txt")},
+        "steps": {"transistors": gain_step(runs["model"] / "loop_low.txt"),
+                  "model": gain_step(runs["model"] / "model_low.txt")},
         "imbalance": {level: level_imbalance(balance, level) for level in ("low", "high")},
         "imbalance_limit": spec_limit(LIMITS, "imbalance"),
         "noise": (frequency, density, value_at(frequency, density, SPOT_HZ)),

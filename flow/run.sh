@@ -67,3 +67,6 @@ if [[ $(wc -l <"$figures") -ne 3 ]]; then
   exit 1
 fi
 cat "$figures"
+
+# CPU time of this run, for the CI table
+sed 's/.*) //' /proc/$$/stat | awk -v tick="$(getconf CLK_TCK)" '{printf "cpu_s = %.2f\n", ($12 + $13 + $14 + $15) / tick}'

@@ -6,19 +6,28 @@ response (the 2 MHz tone scaled by the two modulation depths), is the
 imbalance. The Reference path gain is followed period by period as the ratio of the
 40 MHz amplitudes at the Reference VGA's output and input, so the common
 modulation drops out of the settling figure.
+
+A settling time is only as good as the final value it is read against, and an
+imbalance only as good as a window that opens once the loop has settled, so
+each step also reports how far its gain still moves over the final span and
+where its tone window opens against its settling time.
 """
 
 import math
 
 import numpy as np
 
-from .waveform import MeasureError, moving_average, period_fundamentals, settling, tone_amplitudes
+from .waveform import (MeasureError, final_drift, moving_average, period_fundamentals, settling,
+                       tone_amplitudes)
 
 PERIOD = 25e-9
 COMMON_HZ = 1e6
 SIGNAL_HZ = 2e6
 SETTLE_BAND = 0.02
 FINAL_SPAN = 1e-6
+# The gain may move by at most a quarter of the settling band over the final
+# span, or the settling time was read against a final value still on its way.
+DRIFT_LIMIT = SETTLE_BAND / 4
 TONE_CYCLE = 1 / COMMON_HZ
 
 
@@ -49,7 +58,8 @@ def balance_figures(t, out, ref_out, ref_in, phases, depth_common, depth_signal)
     A start phase has a tone window. A step phase has t_step, t_end and a tone
     window after the settling time allowed.
     """
-    figures = {"imbalance": [], "rejection": [], "settle": [], "overshoot": []}
+    figures = {"imbalance": [], "rejection": [], "settle": [], "overshoot": [], "drift": [],
+               "window_lead": []}
     for phase in phases:
         value = imbalance_pct(t, out, phase["window"], depth_common, depth_signal)
         if phase["kind"] == "start":
@@ -64,4 +74,23 @@ def balance_figures(t, out, ref_out, ref_in, phases, depth_common, depth_signal)
                                         SETTLE_BAND, FINAL_SPAN)
         figures["settle"].append(settle)
         figures["overshoot"].append(100 * overshoot)
+        figures["drift"].append(100 * final_drift(centres, gain, phase["t_end"], FINAL_SPAN))
+        figures["window_lead"].append(phase["window"][0] - (phase["t_step"] + settle))
     return figures
+
+
+def unsettled(figures):
+    """What makes a run's settling and imbalance figures unreadable, one line each.
+
+    A step whose gain still moves by more than DRIFT_LIMIT over its final
+    span, or whose tone window opens before its settling time, is listed.
+    """
+    problems = []
+    for k, (drift, lead) in enumerate(zip(figures["drift"], figures["window_lead"])):
+        if drift > 100 * DRIFT_LIMIT:
+            problems.append(f"step {k + 1}: the Reference gain still moves {drift:.3f} % over its "
+                            f"final {FINAL_SPAN * 1e6:g} us, more than {100 * DRIFT_LIMIT:g} %")
+        if lead < 0:
+            problems.append(f"step {k + 1}: the tone window opens {-lead * 1e6:.3f} us before "
+                            f"the loop has settled")
+    return problems

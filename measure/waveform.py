@@ -167,6 +167,25 @@ def settling(t, g, t_step, t_end, tolerance, final_span):
     return settle, final, overshoot
 
 
+def final_drift(t, g, t_end, span):
+    """How far g moves over the last span before t_end, as a share of its mean there.
+
+    A straight line is fitted over that span, so a ripple that the trace
+    still carries does not read as movement.
+    """
+    t = np.asarray(t, dtype=float)
+    g = np.asarray(g, dtype=float)
+    tail = (t >= t_end - span) & (t <= t_end)
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError("too few samples in the final span")
+    if not np.all(np.isfinite(g[tail])):
+        raise MeasureError("final span holds a value that is not finite")
+    slope, mean = np.polyfit(t[tail] - t[tail].mean(), g[tail], 1)
+    if mean == 0:
+        raise MeasureError("final value is zero")
+    return abs(slope) * span / abs(mean)
+
+
 def nodes_settle(t, traces, band, hold):
     """Time after which every trace stays within band (volts) of its last value.
 
