@@ -155,11 +155,11 @@ module model_tb #(
   initial if (!Tracking) begin
     wave = $fopen(WaveFile, "w");
     if (wave == 0) $fatal(1, "model_tb: cannot write %s", WaveFile);
-    $fdisplay(wave, "time outd ref_out ref_in");
+    $fdisplay(wave, "time outd ref_out ref_in det_diff");
     #(LoopStartNs);
     repeat (int'((StartUs + StepUs) * 1e3 / SampleNs) + 1) begin
-      $fdisplay(wave, "%.6e %.9e %.9e %.9e", ($realtime - LoopStartNs) * 1e-9, out,
-                dut.vga_r, dut.tia_r);
+      $fdisplay(wave, "%.6e %.9e %.9e %.9e %.9e", ($realtime - LoopStartNs) * 1e-9, out,
+                dut.vga_r, dut.tia_r, dut.det_r - dut.det_s);
       #(SampleNs);
     end
     $fclose(wave);
