@@ -767,6 +767,51 @@ Loop speed after the detector repair
    margin (int_loop bench) is 59.6 deg at tt, 57.8 at ff_cold and 61.6 at
    ss_hot.
 
+Loop speed and high-level imbalance at ss_hot (review findings W3 and W4)
+   The integrator is not slow at ss_hot. The int_ramp bench holds detpair
+   and agcint in run mode with lit taps (tops of 123 and 233 mV), moves
+   det_r - det_s by about +15 and -15 mV with DAC codes 4 and 28, starts
+   vint near the control levels of G = 0.75, 1.07 and 1.39 and reads the
+   ramp both ways. It reads tau_int = 201, 248, 243 to 245 and 162 ns at
+   tt, ss_hot, ss_cold and ff_cold (``signoff sim``, detpair and agcint
+   extracted, 2026-12-21), within 1 % over both levels and all three
+   control levels at every corner, and 198 and 245 ns on the schematic at
+   tt and ss_hot. The passives explain the 24 % between tt and ss_hot. The
+   amplifier's open-loop gain stays above 14,000 up to 2.3 V of output at
+   ss_hot (DC sweep, schematic), and the switch and the detector's output
+   resistance are inside the figure.
+
+   The balance bench's high-level step, rerun with the AGC nodes written
+   out (nominal devices, detpair and agcint extracted, 2026-12-21), shows
+   the real cause. In 0.25 us windows vint moves at det_r - det_s over 0.19
+   to 0.29 us at ss_hot. The review's 0.8 us compared one point of the
+   detector difference, which ripples by 17 mV at 1 MHz there, with a gain
+   averaged over 1 us. After the step to r = 1.3 the Signal VGA compresses
+   its pulse top while the TIA's 0.15 V step of mean output decays through
+   the VGA's input coupling, and op_s peaks at 1.93 V at 3.0 V. Its top gain
+   (top across Rs over the TIA's top) falls from 1.06 to between 0.85 and
+   1.0, lowest at the peaks of the common tone, and takes about 3 us to
+   recover. The balance point moves with it, and the Reference gain rises
+   at a nearly constant 0.08 per us for 2.5 us. det_r - det_s stays near
+   -25 mV over each 1 MHz cycle, which is the lag of a 0.25 us integrator
+   that follows a target moving at that rate. At tt the dip lasts 0.5 us
+   and the step settles in 1.15 us. It settles in 2.35 us at ss_cold, in
+   2.5 us at ss_hot at 3.3 V and in 3.5 us at ss_hot at 3.0 V.
+
+   The same compression makes the W4 error. Over the last 4 us of the step
+   at ss_hot, both VGAs pass the top with 9 to 13 % less gain than the band
+   (0.91 and 0.90 of it, 0.88 and 0.87 at sample 1), against 0.99 and 1.01
+   at tt. The Signal VGA has the larger input (TIA top 178 against 137 mV)
+   and compresses harder at the peaks of the 10 % common tone. Its top
+   moves by 5.9 % against 8.7 % for the Reference (8.8 % at sample 1), so
+   the detectors see 12 to 17 mV of 1 MHz difference at balance (3 mV at
+   tt), and vint follows it with 6 to 9 mV at 1 MHz. det_r - det_s still
+   averages -5.1 mV (-8.1 mV at sample 1, -0.1 mV at tt), because vint is
+   still rising by 13 mV/us 5 us after the step. These runs read 0.98, 0.81
+   and 1.23 % at ss_hot nominal and samples 1 and 2. agcint was left
+   unchanged, because the repair belongs in the VGA's pulse-top range at
+   3.0 V and the slow process.
+
 Crossings of the corner ranges
    make crossings runs each block's shortest bench (tia_loop, vga_bw,
    sub_loop, int_loop, offset, det_swing, power, startup and noise) at
