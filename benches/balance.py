@@ -103,10 +103,10 @@ xload_rng h_rng 0 cparasitic c=120f
 
 * taps at the VGA output level behind the sense resistors
 vtap tap 0 {{0.5*vdd}}
-xrs_s tap tap_s 0 rppd w=4u l=6.769u b=0 m=1
-xrs_r tap tap_r 0 rppd w=4u l=6.769u b=0 m=1
-xrsn_s tap tapn_s 0 rppd w=4u l=6.769u b=0 m=1
-xrsn_r tap tapn_r 0 rppd w=4u l=6.769u b=0 m=1
+xrs_s tap tap_s 0 rppd w=4u l=6.5u b=0 m=1
+xrs_r tap tap_r 0 rppd w=4u l=6.5u b=0 m=1
+xrsn_s tap tapn_s 0 rppd w=4u l=6.5u b=0 m=1
+xrsn_r tap tapn_r 0 rppd w=4u l=6.5u b=0 m=1
 
 * controls
 rgain gain_src gain_set 10k

@@ -35,10 +35,10 @@ btop_s src_s 0 v = {0.52*vdd} + {top_v} * v(unit)
 btopn_s srcn_s 0 v = {0.52*vdd} - {top_v} * v(unit)
 btop_r src_r 0 v = {0.52*vdd} + {top_v} * v(unit)
 btopn_r srcn_r 0 v = {0.52*vdd} - {top_v} * v(unit)
-xrs_s src_s tap_s 0 rppd w=4u l=6.769u b=0 m=1
-xrsn_s srcn_s tapn_s 0 rppd w=4u l=6.769u b=0 m=1
-xrs_r src_r tap_r 0 rppd w=4u l=6.769u b=0 m=1
-xrsn_r srcn_r tapn_r 0 rppd w=4u l=6.769u b=0 m=1
+xrs_s src_s tap_s 0 rppd w=4u l=6.5u b=0 m=1
+xrsn_s srcn_s tapn_s 0 rppd w=4u l=6.5u b=0 m=1
+xrs_r src_r tap_r 0 rppd w=4u l=6.5u b=0 m=1
+xrsn_r srcn_r tapn_r 0 rppd w=4u l=6.5u b=0 m=1
 xw_tap_s tap_s 0 cparasitic c=30f
 xw_tapn_s tapn_s 0 cparasitic c=20f
 xw_tap_r tap_r 0 cparasitic c=30f

@@ -47,14 +47,17 @@ xrvbp vdd vbps vss rppd w=1.00u l=153.846u b=0 m=1 ; 40k, 0.8 V: room for the PM
 xpvbp vbp vbp vbps vbps sg13_hv_pmos w=11u l=0.4u ng=2 m=1 ; replica of the PMOS pair device at pair density
 
 * input coupling
-xccn in gn1 cap_cmim w=81.65u l=81.65u ; 10 pF with 400k gives 4 us (40 kHz corner)
-xrbn1 gn1 vbn vss rppd w=0.50u l=769.231u b=0 m=1 ; 400k rppd
-xrbn2 gn2 vbn vss rppd w=0.50u l=769.231u b=0 m=1 ; same RC on the quiet gate so bias noise is common
-xcdn gn2 vss cap_cmim w=81.65u l=81.65u ; 10 pF
-xccp in gp1 cap_cmim w=81.65u l=81.65u ; 10 pF, 4 us with 400k
-xrbp1 gp1 vbp vss rppd w=0.50u l=769.231u b=0 m=1 ; 400k rppd
-xrbp2 gp2 vbp vss rppd w=0.50u l=769.231u b=0 m=1 ; same RC on the quiet gate
-xcdp gp2 vss cap_cmim w=81.65u l=81.65u ; 10 pF
+* The corner needs only 10 pF, but with 10 pF the gate capacitance took 6 % of the input
+* at gn1 and 5 % at gp1, and every noise source of the pairs and the quad is referred to
+* the input through that divider. 20 pF also halves the bias resistors' noise at 5 MHz.
+xccn in gn1 cap_cmim w=115.47u l=115.47u ; 20 pF with 200k gives 4 us (40 kHz corner)
+xrbn1 gn1 vbn vss rppd w=0.50u l=384.615u b=0 m=1 ; 200k rppd
+xrbn2 gn2 vbn vss rppd w=0.50u l=384.615u b=0 m=1 ; same RC on the quiet gate so bias noise is common
+xcdn gn2 vss cap_cmim w=115.47u l=115.47u ; 20 pF
+xccp in gp1 cap_cmim w=115.47u l=115.47u ; 20 pF, 4 us with 200k
+xrbp1 gp1 vbp vss rppd w=0.50u l=384.615u b=0 m=1 ; 200k rppd
+xrbp2 gp2 vbp vss rppd w=0.50u l=384.615u b=0 m=1 ; same RC on the quiet gate
+xcdp gp2 vss cap_cmim w=115.47u l=115.47u ; 20 pF
 
 * tail neutralization
 * One gate of each pair is driven and the other is held, so every tail node moves by
@@ -75,18 +78,21 @@ xcxp sp1 sp2 cap_cmim w=15.28u l=15.28u ; 0.35 pF with 2 x 250 ohm
 * steered pair just enough lead that the in-phase part of its response tracks the
 * straight share's to 200 MHz at every corner (2.5 pF overshot by 25 %). xcff feeds
 * the input past the mirror into q1, which lifts the bandwidth at high gain.
-xcxt st1 st2 cap_cmim w=26.71u l=26.71u ; 1.07 pF across 2 x 150 ohm, tuned on vga_bw shape at all corners
-xcff in q1 cap_cmim w=23.09u l=23.09u ; 0.8 pF, 1.39 keeps 830 MHz; from in so gn1 sees no extra divider
+xcxt st1 st2 cap_cmim w=26.62u l=26.62u ; 1.06 pF across 2 x 150 ohm, tuned on vga_bw shape at all corners
+xcff in q1 cap_cmim w=23.09u l=23.09u ; 0.8 pF, 1.39 keeps 820 MHz; from in so gn1 sees no extra divider
 
 * straight NMOS pair
-xn1 on gn1 sn1 vss sg13_hv_nmos w=280u l=0.45u ng=28 m=1 ; 1.25 mA, Vov about 0.17 V
-xn2 op gn2 sn2 vss sg13_hv_nmos w=280u l=0.45u ng=28 m=1
+* The kit's model gives each instance one gate resistance (35 ohm NMOS, 15 ohm PMOS) and
+* a bulk and well resistance that do not shrink with ng, and their noise reached the
+* outputs. The pairs and the quad are therefore parallel instances (m), as they will be drawn.
+xn1 on gn1 sn1 vss sg13_hv_nmos w=40u l=0.45u ng=4 m=7 ; 1.25 mA, Vov about 0.17 V, 7 x 4 fingers
+xn2 op gn2 sn2 vss sg13_hv_nmos w=40u l=0.45u ng=4 m=7
 xrdn1 sn1 tns vss rppd w=4.00u l=2.154u b=0 m=1 ; 140 ohm, 0.16 V drop; sets Gm with the device 1/gm
 xrdn2 sn2 tns vss rppd w=4.00u l=2.154u b=0 m=1
 
 * straight PMOS pair
-xp1 on gp1 sp1 tp sg13_hv_pmos w=385u l=0.4u ng=39 m=1 ; 0.64 mA, Vov about 0.18 V
-xp2 op gp2 sp2 tp sg13_hv_pmos w=385u l=0.4u ng=39 m=1
+xp1 on gp1 sp1 tp sg13_hv_pmos w=29.62u l=0.4u ng=3 m=13 ; 0.64 mA, Vov about 0.18 V, 13 x 3 fingers
+xp2 op gp2 sp2 tp sg13_hv_pmos w=29.62u l=0.4u ng=3 m=13
 xrdp1 tp sp1 vss rppd w=4.00u l=3.846u b=0 m=1 ; 250 ohm, 0.18 V drop
 xrdp2 tp sp2 vss rppd w=4.00u l=3.846u b=0 m=1
 
@@ -125,14 +131,14 @@ xccr cr vss cap_cmim w=25.82u l=25.82u
 * steering quad
 * The quad sits on the mirror outputs, so it never shares headroom with the input pairs.
 * The vref side routes in phase with in, the vc side against it, and the gain rises with vc.
-xqa op cr q1 q1 sg13_hv_pmos w=90u l=0.4u ng=9 m=1 ; 90/0.4, 0.3 mA each at mid gain: full steering within about 0.6 V
-xqb on cc q1 q1 sg13_hv_pmos w=90u l=0.4u ng=9 m=1
-xqc on cr q2 q2 sg13_hv_pmos w=90u l=0.4u ng=9 m=1
-xqd op cc q2 q2 sg13_hv_pmos w=90u l=0.4u ng=9 m=1
+xqa op cr q1 q1 sg13_hv_pmos w=30u l=0.4u ng=3 m=3 ; 90/0.4 as 3 x 3 fingers, 0.3 mA each at mid gain: full steering within about 0.6 V
+xqb on cc q1 q1 sg13_hv_pmos w=30u l=0.4u ng=3 m=3
+xqc on cr q2 q2 sg13_hv_pmos w=30u l=0.4u ng=3 m=3
+xqd op cc q2 q2 sg13_hv_pmos w=30u l=0.4u ng=3 m=3
 
 * sense resistors
-xrsp op sp vss rppd w=4.00u l=6.769u b=0 m=1 ; 440 ohm: G = 1.07 at mid gain with the pair Gm
-xrsn on sn vss rppd w=4.00u l=6.769u b=0 m=1
+xrsp op sp vss rppd w=4.00u l=6.500u b=0 m=1 ; 422 ohm: G = 1.07 at mid gain with the pair Gm
+xrsn on sn vss rppd w=4.00u l=6.500u b=0 m=1
 
 * DC balance servo
 * The PMOS and NMOS tails come from separate mirrors and cannot be matched to 1 %.

@@ -359,6 +359,92 @@ Pulse top against the envelope (vga_pulse)
    the figure stays pending. The lock's imbalance rows, which this figure
    serves, are met at every corner and sample.
 
+Noise margin at ff_cold (review finding W5)
+   The noise row read 4.977 pA/rtHz at ff_cold against 5.0 and the aim of
+   4.8. A copy of the noise bench with a points-per-summary argument names
+   every device at 5 MHz (ff_cold, 2026-12-21, detpair and agcint from the
+   merged extraction, the rest schematic). It put 64.5 % of the noise power
+   in the two Rf and 30.2 % in the two VGAs: the NMOS degeneration 7.5 %,
+   the quad 10.3 %, the NMOS pair 5.0 %, the PMOS degeneration 3.9 %, the
+   PMOS pair 1.9 % and the gate bias resistors 1.4 %. The steered pair, its
+   mirrors and the control shifters add nothing at mid gain, because the
+   quad splits their noise equally between the outputs. About a quarter of
+   the NMOS pair's noise power was the gate resistance of the kit's model
+   (35 Ohm an instance, whatever ng), and more came from its bulk and well
+   resistances. The 10 pF coupling capacitors also lost 6 % of the input at
+   gn1 and 5 % at gp1 to the gate capacitance, and every source was referred
+   to the input through that divider.
+
+   Attempt 1, no extra current (kept): the pairs and the quad are now
+   parallel instances (m), the coupling capacitors 20 pF with the bias
+   resistors at 200 kOhm (4 us as before), Rs 422 instead of 440 Ohm for
+   the same mid gain, and the steered bypass 1.06 pF to re-centre the
+   shape. ``signoff sim`` on the channel's configuration (2026-12-21,
+   detpair and agcint merged extraction, the rest schematic) reads, at tt,
+   ss_hot, ss_cold and ff_cold where four figures are given:
+
+   ============================ ============================ ============================
+   figure                       before                       after
+   ============================ ============================ ============================
+   noise, pA/rtHz               4.562, 4.271, 4.292, 4.977   4.460, 4.186, 4.198, 4.847
+   vga_bw shape, %              0.425, 0.471, 0.519, 0.432   0.443, 0.483, 0.497, 0.455
+   top gain at ss_hot           1.572                        1.573
+   bandwidth at 1.39, MHz       823 (ff_cold)                824 (ff_cold)
+   hd3 at tt and ss_cold, dBc   -53.4, -51.1                 -53.9, -51.5
+   power at tt, mW              37.45                        37.47
+   start-up at tt, ss_hot, us   30.8, 36.0                   31.5, 37.2
+   ============================ ============================ ============================
+
+   The balance bench read 0.33 % and 1.33 us at tt (0.42 % and 1.40 us
+   before) and 0.99 % and 3.60 us at ss_hot (0.98 % and 3.50 us before),
+   and at ss_hot both versions fail the bench's early-window check in the
+   same way. Where the corner ranges cross, the shape moved from 0.81 to
+   0.86 % at ff_hot and from 1.01 to 1.07 % at ss_bcs, and the top gain
+   from 1.51 to 1.52 and from 1.45 to 1.46.
+
+   Attempt 2, current shared between complementary devices: the PMOS and
+   NMOS pairs and tails, the mirror outputs and the quad at 1.09 times
+   their width, their resistors and Rs at 1/1.09. The PMOS current returns
+   through the NMOS pair, so 1.40 mW (38.85 mW at tt) raises the Gm of
+   both. Noise 4.801 at ff_cold. The wider mirror outputs load the diode
+   node, the steered share lags, and the best of six bypass and
+   feed-forward settings read 0.50 to 0.54 % of shape.
+
+   Attempt 3, lower overdrive: attempt 2 with the NMOS pair 1.5 times and
+   the PMOS pair 1.3 times as wide. Noise 4.769 at ff_cold, which meets the
+   aim. Only the straight share gains Gm, so with Rs trimmed for the mid
+   gain the top gain at ss_hot fell to 1.551, and the shape read 0.49 to
+   0.65 %. Raising the PMOS current by 13 % and widening the steered pair
+   by 1.28 instead (1.11 mW) read 4.784, a top gain of 1.553 and 0.68 % at
+   ss_cold.
+
+   At a fixed Gm, which the gain and Rs set, a degenerated pair's noise
+   lies between gamma and one times 4kT/Gm, and the quad's noise at balance
+   follows its gm, which the steered current and the loop's slope set. So
+   only more Gm in every share lowers it, at about 1.4 mW for 9 %, and
+   every change that treats the straight and steered shares differently
+   moves the ss_cold shape against the other corners. The aim of
+   4.8 pA/rtHz stays missed at 4.847 with the power and shape kept.
+
+   Contribution at 5 MHz, ff_cold, both paths, after attempt 1:
+
+   ============================== ======= =======
+   source                         pA/rtHz share
+   ============================== ======= =======
+   two Rf                         4.00    68.0 %
+   TIA amplifiers and bias        0.97    4.0 %
+   VGA NMOS degeneration          1.33    7.5 %
+   VGA steering quad              1.49    9.4 %
+   VGA PMOS degeneration          0.96    3.9 %
+   VGA NMOS pair                  0.91    3.5 %
+   VGA PMOS pair                  0.57    1.4 %
+   VGA gate bias resistors        0.42    0.7 %
+   VGA servo and the rest         0.20    0.2 %
+   subtractor                     0.55    1.3 %
+   bias and the rest              0.17    0.1 %
+   total                          4.85
+   ============================== ======= =======
+
 Subtractor
 ----------
 
