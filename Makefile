@@ -8,7 +8,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all rtl gds extracted layout-png test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 vga-pulse crossings rail-recovery flow sar-bench model tracking datasheet-plots datasheet-png clean
+.PHONY: all rtl gds extracted layout-png test signoff check balance balance-full review-r4 review-r5 review-r7 review-c4 review-w3 vga-pulse crossings rail-recovery flow sar-bench model tracking datasheet-plots datasheet-png clean
 
 all: rtl gds extracted
 
@@ -82,6 +82,11 @@ review-r5: rtl gds extracted
 
 review-r7: rtl gds extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/kernbalance.toml vga_bw --corner $$corner; done
+
+# Integrator ramp rate for a fixed detector difference, recorded in doc/notes.rst
+review-w3: rtl gds extracted
+	$(SIGNOFF) sim signoff/kernbalance.toml int_ramp --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 \
+	  --out build/review-w3
 
 # VGA pulse top against the 1 MHz envelope, recorded in doc/notes.rst
 vga-pulse: rtl gds extracted

@@ -18,7 +18,9 @@ from measure.balance import FINAL_SPAN, SETTLE_BAND, reference_gain  # noqa: E40
 from measure.ngspice import read_wrdata  # noqa: E402
 from measure.waveform import MeasureError, settling  # noqa: E402
 
-SENSE_OHMS = 440.0  # the VGA's xrsp and xrsn
+# The VGA's xrsp and xrsn, which the detector run copies
+SENSE_OHMS = 422.0
+SENSE_GEOMETRY = "w=4u l=6.5u"
 
 # Light of the steps, as the balance bench's two levels. At the low level the
 # Reference input carries 71.4 uA and the Signal input falls from r = 1 to
@@ -79,8 +81,8 @@ def bias(*used):
 def skew_reads():
     """Release and end of each skew window as detector_figures takes them, in seconds.
 
-    Means and slopes are read from 0.1 us after the release, so from 0.2 us
-    after each change of the Reference top.
+    Means and slopes are read over the last READ_SPAN_US of each window, so
+    from 0.4 us after each change of the Reference top.
     """
     return [((start + 0.1) * 1e-6, stop * 1e-6) for _, start, stop in SKEW_WINDOWS]
 
@@ -156,6 +158,61 @@ end
 """
 
 
+# VGA offset run, all times in us
+# The Signal VGA alone, driven with the TIA's pulses at the level's Signal
+# current after its step. Their mean steps up by OFFSET_SPAN times the
+# level's own step of mean, then down by twice that, as a light step does
+# through the input coupling.
+OFFSET_SPAN = 1.5
+OFFSET_BASELINE = (0.2, 0.4)
+OFFSET_WINDOWS = [(0.412, 0.9), (0.912, 1.4)]
+
+
+def offset_deck(header, netlist, ohms, tau_ns, current_a, step_v):
+    """VGA at vmid with the TIA's pulse train and a stepped mean, summing nodes held."""
+    (up, _), (down, stop) = OFFSET_WINDOWS
+    offsets = (f"0 0 {up:.3f}u 0 {up + 0.005:.3f}u {step_v:.6g} "
+               f"{down:.3f}u {step_v:.6g} {down + 0.005:.3f}u {-step_v:.6g}")
+    return f"""* kernbalance model: VGA top gain against input offset
+{header}
+.include {netlist}
+.include benches/include/pulses.inc
+
+vdd vdd 0 {{vdd}}
+ib ib 0 10u
+vmid mid 0 {{0.55*vdd}}
+rmid mid vref 10k
+rvc mid vc 10k
+
+* TIA output: the train through its pole, plus the stepped mean
+bpulse 0 pole i = v(shape) * {current_a * ohms:.6g}
+rpole pole 0 1
+cpole pole 0 {tau_ns * 1e-9:.6g}
+voffset offset 0 pwl({offsets})
+bin src 0 v = 1.2 + v(pole) + v(offset)
+rin src in 50
+
+vsp sp 0 {{0.52*vdd}}
+vsn sn 0 {{0.52*vdd}}
+ctap op 0 0.3p
+ctapn on 0 0.3p
+xdut in vc vref op on sp sn ib vdd 0 vga
+{SOLVER}
+
+.control
+set num_threads=1
+save v(in) v(op) v(sp) v(xdut.gn1)
+tran 0.2n {stop:.3f}u
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let drop = v(op) - v(sp)
+wrdata offset.txt v(in) drop v(xdut.gn1)
+.endc
+.end
+"""
+
+
 def detector_deck(header, netlist, top_v, tau_ns, step_ns=0.5):
     """Detector pair and integrator, taps driven as the VGAs drive them at the low level.
 
@@ -214,10 +271,10 @@ bis 0 tap_s i = v(top_s)*(v(pulse) - 1)/{fit.train_top(tau_ns) * SENSE_OHMS:.6g}
 bisn 0 tapn_s i = -v(top_s)*(v(pulse) - 1)/{fit.train_top(tau_ns) * SENSE_OHMS:.6g}
 bir 0 tap_r i = v(top_r)*(v(pulse) - 1)/{fit.train_top(tau_ns) * SENSE_OHMS:.6g}
 birn 0 tapn_r i = -v(top_r)*(v(pulse) - 1)/{fit.train_top(tau_ns) * SENSE_OHMS:.6g}
-xrs_s tap_s sum_p 0 rppd w=4u l=6.769u b=0 m=1
-xrsn_s tapn_s sum_n 0 rppd w=4u l=6.769u b=0 m=1
-xrs_r tap_r sum_n 0 rppd w=4u l=6.769u b=0 m=1
-xrsn_r tapn_r sum_p 0 rppd w=4u l=6.769u b=0 m=1
+xrs_s tap_s sum_p 0 rppd {SENSE_GEOMETRY} b=0 m=1
+xrsn_s tapn_s sum_n 0 rppd {SENSE_GEOMETRY} b=0 m=1
+xrs_r tap_r sum_n 0 rppd {SENSE_GEOMETRY} b=0 m=1
+xrsn_r tapn_r sum_p 0 rppd {SENSE_GEOMETRY} b=0 m=1
 xw_tap_s tap_s 0 cparasitic c=30f
 xw_tapn_s tapn_s 0 cparasitic c=20f
 xw_tap_r tap_r 0 cparasitic c=30f
@@ -247,7 +304,8 @@ xw_det_s det_s 0 cparasitic c=20f
 xw_det_r det_r 0 cparasitic c=20f
 xw_vint vint 0 cparasitic c=20f
 xload_vctl vctl 0 cap_cmim w=8u l=8u
-{SOLVER}
+* Default solver: with KLU, source stepping failed on this deck's operating
+* point at ss_cold and ngspice fell back on a transient one.
 
 .control
 set num_threads=1
@@ -320,7 +378,6 @@ PIXEL_SPREAD = 0.3
 PIXEL_SEED = 7
 
 # model parameters that no block run sets
-COUPLING_NS = 4000.0  # VGA input coupling, 10 pF and 400 kohm
 RAIL_MARGIN_V = 0.1   # integrator output swing to either rail
 
 
@@ -387,6 +444,24 @@ def block_parameters(header, netlist, workdir, vdd, levels):
     gain_mid = float(np.interp(vmid, control, gain))
     print(f"vga_gain_vmid = {gain_mid:.4f}")
 
+    # VGA top gain against input offset, at each level's Signal current after its step
+    offsets = {}
+    for level, setting in levels.items():
+        tau = tau_high if setting["range_hi"] else tau_low
+        current = setting["iref_ua"] * 1e-6 * setting["ratios"][0]
+        step_v = OFFSET_SPAN * abs(1 - setting["ratios"][0]) * setting["iref_ua"] * 1e-6 * ohms
+        run_ngspice(offset_deck(header, netlist, ohms, tau, current, step_v), f"offset_{level}",
+                    workdir)
+        t, columns = read_wrdata(workdir / "offset.txt", ["v(in)", "drop", "v(xdut.gn1)"])
+        offsets[level] = fit.offset_compression(
+            t, columns["v(in)"], columns["drop"], columns["v(xdut.gn1)"],
+            tuple(x * 1e-6 for x in OFFSET_BASELINE),
+            [(start * 1e-6, stop * 1e-6) for start, stop in OFFSET_WINDOWS], step_v)
+        suffix = "" if level == "low" else f"_{level}"
+        print(f"vga_offset_gain{suffix}_per_v = {offsets[level][0]:.5g}")
+        print(f"vga_offset_gain{suffix}_per_v2 = {offsets[level][1]:.5g}")
+        print(f"vga_coupling{suffix}_ns = {offsets[level][2]:.1f}")
+
     # detector pair and integrator at each level's top
     detectors = {}
     for level, setting in levels.items():
@@ -416,7 +491,7 @@ def block_parameters(header, netlist, workdir, vdd, levels):
 
     common = {
         "TiaOhms": ohms, "TiaTauLowNs": tau_low, "TiaTauHighNs": tau_high,
-        "VgaLawFile": "vga_law.txt", "CouplingNs": COUPLING_NS,
+        "VgaLawFile": "vga_law.txt",
         "RailLowV": RAIL_MARGIN_V, "RailHighV": vdd - RAIL_MARGIN_V,
         "ComparatorOffsetV": threshold, "VmidV": vmid, "GainSetV": vmid, "PresetV": vmid,
         "ReferenceA": IREF_UA * 1e-6}
@@ -427,7 +502,9 @@ def block_parameters(header, netlist, workdir, vdd, levels):
         "IntegratorTauNs": detector["integrator_tau_ns"],
         "IntegratorOffsetV": detector["integrator_offset_v"],
         "DacStepV": detector["dac_step_v"], "DacHalfV": detector["dac_half_v"],
-        "SummingShare": detector["summing_share"]}) for level, detector in detectors.items()}
+        "SummingShare": detector["summing_share"], "OffsetGain1": offsets[level][0],
+        "OffsetGain2": offsets[level][1], "CouplingNs": offsets[level][2]})
+        for level, detector in detectors.items()}
 
 
 def step(header, netlist, workdir, parameters, transistors=True):

@@ -10,6 +10,8 @@ module model_tb #(
     parameter real TiaTauHighNs = 25.0,
     parameter VgaLawFile = "vga_law.txt",
     parameter real CouplingNs = 4000.0,
+    parameter real OffsetGain1 = 0.0,
+    parameter real OffsetGain2 = 0.0,
     parameter real DarkSignalV = 1.75,
     parameter real DarkReferenceV = 1.75,
     parameter real SwingGain = 0.70,
@@ -58,7 +60,8 @@ module model_tb #(
 
   kernbalance_model #(
       .TiaOhms(TiaOhms), .TiaTauLowNs(TiaTauLowNs), .TiaTauHighNs(TiaTauHighNs),
-      .VgaLawFile(VgaLawFile), .CouplingNs(CouplingNs),
+      .VgaLawFile(VgaLawFile), .CouplingNs(CouplingNs), .OffsetGain1(OffsetGain1),
+      .OffsetGain2(OffsetGain2),
       .DarkSignalV(DarkSignalV), .DarkReferenceV(DarkReferenceV), .SwingGain(SwingGain),
       .KneeV(KneeV), .AttackNs(AttackNs), .DecayVPerUs(DecayVPerUs),
       .IntegratorTauNs(IntegratorTauNs), .IntegratorOffsetV(IntegratorOffsetV),
@@ -146,8 +149,13 @@ module model_tb #(
     $display("trim_error = %0d", trim_error);
     if ($realtime > LoopStartNs - 1000.0) $fatal(1, "model_tb: the trim ran into the loop run");
     // The loop run starts from the integrator preset, as the transistor
-    // run's initial condition sets it.
+    // run's initial condition sets it. The light comes on here, while the
+    // transistor run starts lit, so both VGA couplings start charged to the
+    // lit mean; a coupling charging from dark would hold an offset for
+    // microseconds and compress both paths.
     #(LoopStartNs - $realtime) dut.integrator.vint = PresetV;
+    dut.vga_sig.base = TiaOhms * ReferenceA * (Tracking ? pixel_ratio[0] : 1.0);
+    dut.vga_ref.base = TiaOhms * ReferenceA;
   end
 
   // step run: waveforms, times from the loop start

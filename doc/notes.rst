@@ -603,6 +603,66 @@ Model loop twice as slow as the transistors
    of commit 3ff5890). The model settles a little
    faster than the transistors at every corner but ff_cold.
 
+Model too fast after the high-level step
+   With each level's own detector figures the model settled the high-level
+   step in 0.925 us at tt against 1.150 us on the transistors (19.6 %), and
+   the low level agreed within 5.4 % (model bench, ``signoff sim``, tt,
+   detpair and agcint extracted, 2026-12-21). The detectors and the
+   integrator were not the cause. With the channel held at two fixed gains,
+   the detector difference per unit gain error read 0.84 V at the high level
+   against 0.76 V in the model, and the detectors followed a Signal step
+   alone as fast as the model's did, and further. The cause is the step's own
+   mean. The Signal TIA's mean rises by 0.115 V at tt, and the VGA's input
+   coupling holds that offset for about 5 us. The Signal VGA passes its pulse
+   top with less gain while the offset lasts, and the offset's DC current
+   through Rs (about 0.2 mA) leaves the subtractor too little sink current
+   for the imbalance pulses. The summing nodes then rise by up to 77 mV, and
+   the detector difference falls by about a third until the loop has
+   balanced. With the step's mean cancelled by a DC source at the Signal
+   input, the transistors settled the high-level step without tones in 0.975
+   us at tt against 1.125 us with the mean (VGA before the noise repair), and
+   in 1.525 and 1.300 us at ss_hot and ss_cold, where the bench with its mean
+   and tones reads 2.650 and 2.250 us. The model without tones or offset term
+   reads 0.900, 1.400 and 1.200 us there (runs of the model bench's decks
+   outside the bench, 2026-12-21, detpair and agcint extracted).
+
+   The model's VGA now scales its gain by a quadratic in the coupled offset
+   at its input (the mean of the last laser period). A block run takes it
+   from the VGA alone with its summing nodes held, driven with the level's
+   Signal pulses after the step, their mean stepped by 1.5 times the level's
+   own step up and then down, and the same run gives the coupling's time
+   constant (4.0 to 6.0 us from ff_cold to ss_hot, in place of a fixed 4 us).
+   At the high level's step the top falls by 2.2 % at tt, 11.2 % at ss_hot,
+   6.5 % at ss_cold and 1.4 % at ff_cold. The model's test bench starts both
+   couplings charged to the lit mean, as the transistor run does, because a
+   coupling charged from dark compressed both paths for microseconds. The
+   integrator's ramp is now read over the last 0.3 us of each skew window,
+   after the detectors have settled, which moves tau_int from 196 to 203 ns
+   at tt and from 231 to 242 ns at ss_hot, in line with the int_ramp bench.
+   The detector run copies the VGA's 422 Ohm sense resistors and uses the
+   default solver, because with KLU its operating point fell back on a
+   transient one at ss_cold. The model bench (``signoff sim``, detpair and
+   agcint extracted, 2026-12-21, 3.6 to 3.9 CPU minutes a corner) reads:
+
+   ======== ================== ================== ====== ====== ======
+   corner   low, model / tr.   high, model / tr.  low    high   worst
+   ======== ================== ================== ====== ====== ======
+   tt       1.325 / 1.350 us   1.050 / 1.175 us   1.9 %  10.6 % 10.6 %
+   ss_hot   1.950 / 2.025 us   2.200 / 2.650 us   3.7 %  17.0 % 17.0 %
+   ss_cold  1.725 / 1.725 us   1.700 / 2.250 us   0.0 %  24.4 % 24.4 %
+   ff_cold  1.025 / 1.050 us   0.800 / 0.750 us   2.4 %  6.7 %  6.7 %
+   ======== ================== ================== ====== ====== ======
+
+   The subtractor's part is not in the model, so model_agreement misses 15 %
+   at ss_hot and ss_cold. A run of the VGA into the real subtractor, with an
+   ideal Reference held at the balance of zero offset, lost 9.0 % of the top
+   at tt (2.2 % on the VGA alone), and the model with that figure settled in
+   1.90 us against 1.175 us, because in the loop this loss fades as the
+   imbalance does. The model needs the subtractor's sink limit against both
+   the DC through Rs and the imbalance. Keeping the step's mean out of Rs in
+   the circuit (a faster servo in the VGA, or more sink current in the
+   subtractor) would also speed the high-level step itself.
+
 Detector levels read with the integrator held
    The first detector run read the lit levels in hold. det_s still crept by
    about 15 mV for a microsecond after the light came on, because in hold

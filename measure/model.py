@@ -74,6 +74,64 @@ def law_points(log_text):
     return control, gain, vmid
 
 
+def offset_compression(t, vin, drop, gate, baseline, windows, step_v, read_after=50e-9):
+    """Pulse-top gain of the VGA against the slow offset at its input, and its coupling.
+
+    The run drives the VGA with the TIA's pulses and steps their mean at the
+    start of each window, first by step_v and then by -2 * step_v. The gate
+    carries each step through the input coupling, which then drains it.
+    baseline: (start, stop) before the first step. windows: (step time, stop).
+    Returns the relative change of the top gain per volt and per volt squared
+    of input offset, and the coupling's time constant in ns.
+    """
+    if not step_v > 0:
+        raise MeasureError("the offset run needs a positive step")
+    if len(windows) != 2:
+        raise MeasureError("the offset run needs one window up and one down")
+    _, in_tops = pulse_amplitudes(t, vin, PERIOD, *baseline)
+    _, out_tops = pulse_amplitudes(t, drop, PERIOD, *baseline)
+    if not (np.all(in_tops > 0) and np.all(out_tops > 0)):
+        raise MeasureError("no pulses through the VGA before the offset steps")
+    gain0 = out_tops.mean() / in_tops.mean()
+    rest = _mean(t, gate, *baseline)
+
+    # The tap's mean drains with the offset, so each top is read above a line
+    # through the period means rather than above its own period's mean.
+    def tops(y, t_start, t_stop):
+        centres, means = period_means(t, y, PERIOD, t_start, t_stop)
+        return pulse_amplitudes(t, y - np.interp(t, centres, means), PERIOD, t_start, t_stop)
+
+    offsets, ratios = [], []
+    for step_time, stop in windows:
+        first = np.ceil((step_time + read_after - 5e-9) / PERIOD) * PERIOD + 5e-9
+        centres, in_tops = tops(vin, first, stop)
+        _, out_tops = tops(drop, first, stop)
+        _, levels = period_means(t, gate, PERIOD, first, stop)
+        if np.any(in_tops <= 0):
+            raise MeasureError("no pulses at the VGA input in an offset window")
+        offsets.append((centres, levels - rest))
+        ratios.append(out_tops / in_tops / gain0 - 1)
+
+    # The coupling drains the first step exponentially, which gives its time
+    # constant and the share of the input step that reaches the gate.
+    centres, shift = offsets[0]
+    if not np.all(shift > 0):
+        raise MeasureError("the gate did not follow the step up")
+    slope, intercept = np.polyfit(centres - windows[0][0], np.log(shift), 1)
+    if not slope < 0:
+        raise MeasureError("the gate offset did not drain")
+    share = math.exp(intercept) / step_v
+    if not 0.5 < share <= 1.05:
+        raise MeasureError(f"{share:.3f} of the step reached the gate")
+    if not np.all(offsets[1][1] < 0):
+        raise MeasureError("the gate did not follow the step down")
+
+    inputs = np.concatenate([shift for _, shift in offsets]) / share
+    ratio = np.concatenate(ratios)
+    linear, square = np.linalg.lstsq(np.column_stack([inputs, inputs ** 2]), ratio, rcond=None)[0]
+    return linear, square, -1e9 / slope
+
+
 def _mean(t, y, t_start, t_stop):
     _, means = period_means(t, y, PERIOD, t_start, t_stop)
     return means.mean()
@@ -165,11 +223,17 @@ def detector_figures(t, columns, dark_windows, light, skew_windows, span):
 
     # integrator: slope against the detector difference, both signs
     skew = []
+    # After each skew the detectors take up to 0.2 us to reach their new
+    # levels, since a fall waits on the bleed, and a line fitted over that
+    # bend reads tau_int about 4 % short. Both are read over the last span.
     for release, stop in skew_windows:
-        _, top_s = pulse_amplitudes(t, columns["ts"], PERIOD, release + 0.1e-6, stop)
-        _, top_r = pulse_amplitudes(t, columns["tr"], PERIOD, release + 0.1e-6, stop)
-        skew.append((_mean(t, difference, release + 0.1e-6, stop),
-                     _slope(t, vint, release + 0.1e-6, stop), top_r.mean() - top_s.mean()))
+        begin = stop - span
+        if begin < release + 0.1e-6:
+            raise MeasureError("a skew window is too short to read its ramp")
+        _, top_s = pulse_amplitudes(t, columns["ts"], PERIOD, begin, stop)
+        _, top_r = pulse_amplitudes(t, columns["tr"], PERIOD, begin, stop)
+        skew.append((_mean(t, difference, begin, stop),
+                     _slope(t, vint, begin, stop), top_r.mean() - top_s.mean()))
     (diff_up, slope_up, tops_up), (diff_down, slope_down, tops_down) = skew
     if diff_up - diff_down <= 0 or slope_up - slope_down >= 0 or tops_up - tops_down <= 0:
         raise MeasureError("the integrator did not ramp against the detector difference")

@@ -33,10 +33,16 @@ endmodule
 // VGA: series coupling, then the gain that the control sets
 // The gain law is the block run's own table of gain against control,
 // interpolated linearly, so the slope that sets the loop gain is the
-// transistors' at every control voltage.
+// transistors' at every control voltage. After a light step the coupling
+// holds the step of mean at the input for microseconds, and the pulse top
+// then passes with a gain that moves with that offset (quadratic fit from
+// the block run).
 module kb_vga #(
     parameter LawFile = "vga_law.txt",
     parameter real CouplingNs = 4000.0,
+    parameter real OffsetGain1 = 0.0,
+    parameter real OffsetGain2 = 0.0,
+    parameter real PeriodNs = 25.0,
     parameter real StepNs = 0.25
 ) (
     input  real vin,
@@ -46,11 +52,14 @@ module kb_vga #(
 );
 
   localparam int MaxPoints = 256;
+  localparam int StepsPerPeriod = int'(PeriodNs / StepNs);
 
   real law_vc[MaxPoints];
   real law_gain[MaxPoints];
   int points;
-  real base;
+  real base, coupled, offset, offset_sum;
+  real history[StepsPerPeriod];
+  int slot;
   logic started;
 
   initial begin
@@ -76,6 +85,9 @@ module kb_vga #(
     tap = 0.0;
     gain = law_gain[0];
     started = 1'b0;
+    offset_sum = 0.0;
+    slot = 0;
+    foreach (history[k]) history[k] = 0.0;
   end
 
   function automatic real gain_at(input real control);
@@ -89,14 +101,20 @@ module kb_vga #(
   endfunction
 
   // The coupling starts charged to the first input, as at the operating point.
+  // The offset is the coupled input's mean over the last laser period.
   always #(StepNs) begin
     if (!started) begin
       base = vin;
       started = 1'b1;
     end
     base = base + StepNs / CouplingNs * (vin - base);
-    gain = gain_at(vc);
-    tap = gain * (vin - base);
+    coupled = vin - base;
+    offset_sum = offset_sum + coupled - history[slot];
+    history[slot] = coupled;
+    slot = (slot + 1) % StepsPerPeriod;
+    offset = offset_sum / StepsPerPeriod;
+    gain = gain_at(vc) * (1.0 + OffsetGain1 * offset + OffsetGain2 * offset * offset);
+    tap = gain * coupled;
   end
 
 endmodule
@@ -246,6 +264,8 @@ module kernbalance_model #(
     parameter real TiaTauHighNs = 28.9,
     parameter VgaLawFile = "vga_law.txt",
     parameter real CouplingNs = 4000.0,
+    parameter real OffsetGain1 = 0.0,
+    parameter real OffsetGain2 = 0.0,
     parameter real DarkSignalV = 1.77,
     parameter real DarkReferenceV = 1.77,
     parameter real SwingGain = 1.56,
@@ -297,9 +317,11 @@ module kernbalance_model #(
       tia_ref (.current(i_ref), .range_hi(range_hi), .vout(tia_r));
 
   // gain stages
-  kb_vga #(.LawFile(VgaLawFile), .CouplingNs(CouplingNs), .StepNs(StepNs))
+  kb_vga #(.LawFile(VgaLawFile), .CouplingNs(CouplingNs), .OffsetGain1(OffsetGain1),
+           .OffsetGain2(OffsetGain2), .StepNs(StepNs))
       vga_sig (.vin(tia_s), .vc(vmid), .tap(vga_s), .gain(gain_s));
-  kb_vga #(.LawFile(VgaLawFile), .CouplingNs(CouplingNs), .StepNs(StepNs))
+  kb_vga #(.LawFile(VgaLawFile), .CouplingNs(CouplingNs), .OffsetGain1(OffsetGain1),
+           .OffsetGain2(OffsetGain2), .StepNs(StepNs))
       vga_ref (.vin(tia_r), .vc(vctl), .tap(vga_r), .gain(gain_r));
 
   // subtractor and its summing nodes

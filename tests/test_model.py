@@ -110,11 +110,86 @@ def test_law_points_refuse_short_garbled_or_falling_laws(log):
         fit.law_points(log)
 
 
+# VGA top gain against input offset
+
+OFFSET_STEP = 0.15
+
+
+def offset_run(linear, square, coupling_ns, share=0.95, step_v=OFFSET_STEP):
+    """The offset run's waveforms from a known compression law and coupling."""
+    t = np.arange(0, bench.OFFSET_WINDOWS[1][1] * 1e-6, 0.05e-9)
+    (up, _), (down, _) = [(start * 1e-6, stop * 1e-6) for start, stop in bench.OFFSET_WINDOWS]
+    tau = coupling_ns * 1e-9
+    step_up = np.where(t >= up, step_v * np.exp(-(t - up) / tau), 0.0)
+    step_down = np.where(t >= down, -2 * step_v * np.exp(-(t - down) / tau), 0.0)
+    offset = step_up + step_down
+    pulse = 0.15 * unit_train(t)
+    vin = 1.2 + pulse + np.where(t >= up, step_v, 0.0) + np.where(t >= down, -2 * step_v, 0.0)
+    gate = 0.8 + share * (offset + pulse)
+    drop = 1.07 * (1 + linear * offset + square * offset ** 2) * (pulse + offset)
+    return t, vin, drop, gate
+
+
+def offset_figures(t, vin, drop, gate, step_v=OFFSET_STEP):
+    return fit.offset_compression(
+        t, vin, drop, gate, tuple(x * 1e-6 for x in bench.OFFSET_BASELINE),
+        [(start * 1e-6, stop * 1e-6) for start, stop in bench.OFFSET_WINDOWS], step_v)
+
+
+def test_offset_compression_reads_the_law_and_the_coupling():
+    linear, square, coupling = offset_figures(*offset_run(-0.3, -2.0, 4000.0))
+    assert linear == pytest.approx(-0.3, abs=0.01)
+    assert square == pytest.approx(-2.0, rel=0.02)
+    assert coupling == pytest.approx(4000.0, rel=0.02)
+
+
+def test_offset_compression_keeps_the_sign_of_each_term():
+    linear, square, coupling = offset_figures(*offset_run(0.6, 1.0, 2000.0))
+    assert linear == pytest.approx(0.6, abs=0.01)
+    assert square == pytest.approx(1.0, rel=0.03)
+    assert coupling == pytest.approx(2000.0, rel=0.02)
+
+
+def test_offset_compression_refers_the_gate_to_the_input():
+    linear, square, _ = offset_figures(*offset_run(-0.3, -2.0, 4000.0, share=0.7))
+    assert linear == pytest.approx(-0.3, abs=0.01)
+    assert square == pytest.approx(-2.0, rel=0.02)
+
+
+def test_offset_compression_fails_when_the_gate_misses_a_step():
+    t, vin, drop, gate = offset_run(-0.3, -2.0, 4000.0)
+    with pytest.raises(MeasureError):
+        offset_figures(t, vin, drop, np.full_like(t, 0.8) + 0.1 * unit_train(t))
+
+
+def test_offset_compression_fails_without_a_step_or_pulses():
+    t, vin, drop, gate = offset_run(-0.3, -2.0, 4000.0)
+    with pytest.raises(MeasureError):
+        offset_figures(t, vin, drop, gate, step_v=0.0)
+    with pytest.raises(MeasureError):
+        offset_figures(t, np.full_like(t, 1.2), drop, gate)
+
+
+def test_offset_compression_fails_on_a_garbled_trace():
+    t, vin, drop, gate = offset_run(-0.3, -2.0, 4000.0)
+    drop = drop.copy()
+    drop[len(drop) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        offset_figures(t, vin, drop, gate)
+
+
+def test_detector_run_uses_the_sense_resistors_of_the_vga():
+    vga = (bench.ROOT / "circuits/vga.spice").read_text()
+    for name in ("xrsp", "xrsn"):
+        line = next(line for line in vga.splitlines() if line.startswith(name + " "))
+        assert bench.SENSE_GEOMETRY.replace("4u", "4.00u") in line.replace(".500u", ".5u")
+
+
 # detector pair and integrator
 
 TRUTH = {"dark_s": 1.770, "dark_r": 1.771, "step": 1.4e-3, "half": -0.7e-3, "gain": 1.6,
          "knee": 0.045, "covered": 0.45, "decay": 0.55e6, "tau": 200e-9, "offset": 0.3e-3,
-         "share": 0.6, "top": 0.14}
+         "share": 0.6, "top": 0.14, "settle": 0.0}
 
 
 def detector_run(truth):
@@ -159,6 +234,16 @@ def detector_run(truth):
         level = np.interp(off - 1e-9, t, det)
         falling = t >= off
         det[falling] = np.maximum(level - truth["decay"] * (t[falling] - off), dark)
+
+    # detectors reach each skew's level with a time constant
+    if truth["settle"] > 0:
+        for _, start, stop in bench.SKEW_WINDOWS:
+            inside = (t >= start * us) & (t < stop * us)
+            first = np.flatnonzero(inside)[0]
+            for det in (det_s, det_r):
+                before = det[first - 1]
+                lag = np.exp(-(t[inside] - start * us) / truth["settle"])
+                det[inside] += (before - det[inside]) * lag
 
     # integrator: reset to det_s in hold, ramps when released
     vint = det_s.copy()
@@ -210,6 +295,13 @@ def test_detector_figures_follow_a_doubled_time_constant_and_share():
     figures = detector_figures(*detector_run(truth))
     assert figures["integrator_tau_ns"] == pytest.approx(400.0, rel=0.02)
     assert figures["summing_share"] == pytest.approx(0.3, rel=0.05)
+
+
+def test_detector_figures_read_the_ramp_once_the_detectors_have_settled():
+    truth = dict(TRUTH, settle=100e-9)
+    figures = detector_figures(*detector_run(truth))
+    assert figures["integrator_tau_ns"] == pytest.approx(TRUTH["tau"] * 1e9, rel=0.01)
+    assert figures["summing_share"] == pytest.approx(TRUTH["share"], rel=0.02)
 
 
 def test_detector_figures_keep_the_sign_of_the_half_step():
