@@ -35,10 +35,14 @@ LOOP_STEPS_NS = (2, 1.5)
 # exceeds 100 uA. Each step lasts step_us, and the tones are read from the
 # last 4 us of it.
 SEQUENCES = {
-    # one step a level, the slow direction at the low level
+    # One step a level, the slow direction at the low level. Each step holds
+    # its slowest settling at any corner and sample, plus the 4 us tone
+    # window, plus margin: at ss_hot the high level settles in up to 3.6 us
+    # and still moves about 0.7 % over its sixth microsecond, because the
+    # Signal VGA's input coupling holds the step's mean for microseconds.
     "ci": {
-        "low": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 6.5},
-        "high": {"iref_ua": 200 / 1.3, "range_hi": 1, "ratios": [1.3], "step_us": 6.5},
+        "low": {"iref_ua": 50 / 0.7, "range_hi": 0, "ratios": [0.7], "step_us": 7.5},
+        "high": {"iref_ua": 200 / 1.3, "range_hi": 1, "ratios": [1.3], "step_us": 10.0},
     },
     # both ratios at both levels, each read 5 us after its step
     "full": {
