@@ -71,5 +71,7 @@ meas ac pm_at find pm when tdb=0 fall=1
 let fc_mhz = fc/1e6
 echo "pm_deg = $&pm_at"
 echo "fc_mhz = $&fc_mhz"
+* CPU time of this run, for the CI table
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -28,7 +28,7 @@ SENSE_GEOMETRY = "w=4u l=6.5u"
 # and the Signal rises to r = 1.3. Both carry the bench's two tones. The
 # loop starts balanced, so the step comes early.
 IREF_UA = 50 / 0.7
-START_US = 1.5
+START_US = 1.0
 STEP_US = 4.0
 LEVELS = {
     "low": {"iref_ua": IREF_UA, "range_hi": 0, "ratios": [0.7], "step_us": STEP_US,

@@ -42,7 +42,7 @@ module model_tb #(
     parameter int Pixels = 100,
     parameter real PixelUs = 5.0,
     parameter PixelFile = "pixels.txt",
-    parameter real StepNs = 0.25,
+    parameter real StepNs = 0.5,
     parameter WaveFile = "model_step.txt"
 );
 
