@@ -79,16 +79,44 @@ hold   ``agc_hold`` high                 ``gain_set``               reset
 trim   ``trim_start``, until trim_done   vmid                       reset and integrated by trim_sar
 =====  ================================  =========================  ==================================
 
-In run mode the loop settles a 30 % step of the ratio to within 2 % in about
-1.4 us at tt and 2.1 us at ss_hot (nominal devices, the transistor step of
-the model bench), and in up to 3.9 us at ss_hot over mismatch (balance
-bench). A common
-modulation is passed to the output only as imbalance, and the loop follows a
-differential one, so the lock-in frequency should be 2 MHz or more. The loop
-is fastest at ff_cold (a time constant of about 0.35 us, from the 1.08 us
-settling of the model bench's transistor step in the CI run of commit
-3ff5890, extracted), where by estimate a 1 MHz differential tone
-would lose about 11 % to it. That loss was not simulated.
+In run mode the loop settles a 30 % step of the ratio to within 2 % in
+1.2 to 1.35 us at tt, 0.8 to 1.05 us at ff_cold and 2.3 to 2.6 us at
+ss_cold, and in 2.0 to 2.2 us at the low level and 3.6 to 4.5 us at the
+high level at ss_hot (balance bench, nominal devices and three mismatch
+samples, CI run of commit 7468958). The slow case is a rise of the Signal
+input at 3.0 V and the slow corner: the Signal VGA then compresses its pulse
+top while its input coupling holds the step's mean for several
+microseconds, and the loop follows the moving balance point.
+
+The loop steers only the Reference gain, and the Reference path carries
+nothing at the lock-in frequency behind its input coupling. A modulation of
+the Signal beam alone, which is what the stimulated Raman signal is,
+therefore passes to the output whole, although the control follows it as a
+first-order low pass with a time constant of about 0.3 to 0.4 us. The
+signal_band bench modulates the Signal input alone by 1 % at five
+frequencies (low level, r = 1) and compares each output tone with the loop
+running against the loop held at the control it settled to. A positive
+figure is a loss, and figures within about 0.4 % are at the bench's
+resolution at tt, ss_cold and ff_cold.
+
+Loss of a Signal-only tone to the running loop, in percent (signal_band
+bench, nominal devices, CI run of commit 7468958):
+
+========  ========  ========  ========  ========  ========
+Corner    0.5 MHz   1 MHz     2 MHz     5 MHz     10 MHz
+========  ========  ========  ========  ========  ========
+tt        0.20      0.13      0.02      -0.16     -0.10
+ss_hot    0.52      -1.71     0.81      0.97      -0.33
+ss_cold   0.63      0.25      -0.23     -0.39     -0.54
+ff_cold   0.43      0.27      0.13      -0.18     -0.16
+========  ========  ========  ========  ========  ========
+
+At ss_hot the channel still drifts over the window (6.6 mV of control), so
+its figures scatter more than the others.
+
+A modulation common to both inputs is passed to the output only as
+imbalance (see the rejection row), so any lock-in frequency in the 0.5 to
+10 MHz band can be used.
 
 Hold is for characterisation and for a fixed gain. The integrator is held in
 reset and the Reference gain follows ``gain_set`` over 0.47 to 1.66 (tt,
@@ -136,39 +164,40 @@ Results
 -------
 
 The rows below are the specification's. Every figure comes from the CI run
-of commit 3ff5890 (``signoff run`` on every configuration, 2026-12-21,
+of commit 7468958 (``signoff run`` on every configuration, 2026-12-21,
 SIGNOFF PASS on each), in which every channel bench simulates detpair and
-agcint as their capacitance-extracted layouts and the other blocks as
-schematics with estimated wire loads ("extracted"). "model" marks a figure
-of the real-number model, "RTL" one of the trim logic in Icarus and
-"layout" one of the trim logic after the OpenROAD flow. The balance rows
-take the worst of the low level (50 uA weaker input, r = 0.7) and the high
-level (200 uA stronger input, r = 1.3), trimmed at 27 C, over the four
-corners (tt, ss_hot, ss_cold, ff_cold) and three mismatch samples at each.
+agcint as their capacitance-extracted layouts, with the parallel fingers of
+each device merged, and the other blocks as schematics with estimated wire
+loads ("extracted"). "model" marks a figure of the real-number model, "RTL"
+one of the trim logic in Icarus and "layout" one of the trim logic after the
+OpenROAD flow. The balance rows take the worst of the low level (50 uA
+weaker input, r = 0.7) and the high level (200 uA stronger input, r = 1.3),
+trimmed at 27 C, over the four corners (tt, ss_hot, ss_cold, ff_cold) and
+three mismatch samples at each.
 
 ================================  ================  ===============  ==================================  ===================
 Row                               Limit             tt               Worst (where)                       Source
 ================================  ================  ===============  ==================================  ===================
-function_tt                       <= 2 %            0.44 %           0.44 %                              extracted
-function_corners                  <= 2 %            0.44 %           0.94 % (ss_hot)                     extracted
-imbalance                         <= 2 %            0.29 to 0.61 %   1.48 % (ss_hot, sample 1)           extracted
-imbalance_stretch (gates none)    <= 1 %            0.29 to 0.61 %   1.48 % (ss_hot), missed             extracted
-settling                          <= 5 us           1.38 to 1.45 us  3.90 us (ss_hot, sample 3)          extracted
-rejection                         >= 30 dB          49.9 to 57.3 dB  45.1 dB (ss_cold, sample 3)         extracted
-agc_overshoot                     <= 20 %           0.04 %           0.50 % (ss_hot)                     extracted
-noise at 5 MHz                    <= 5 pA/rtHz      4.56             4.98 (ff_cold)                      extracted, .noise
-hd3                               <= -40 dBc        -53.4 dBc        -51.1 dBc (ss_cold)                 extracted
-power at 3.3 V                    <= 40 mW          37.45 mW         37.45 mW                            extracted
-offset_before                     <= 18 mV          0.19 mV          5.92 mV (tt, sample 4 of 30)        extracted
-offset_after                      <= 1.5 mV         0.96 mV          0.91 mV (tt, sample 17 of 30)       extracted
-dac_step                          1.2 to 1.8 mV     1.54 mV          1.52 to 1.57 mV (30 samples)        extracted
-dac_dnl                           <= 0.5 LSB        0.05             0.12 (tt, sample 7)                 extracted
-tia_stability                     >= 45 deg         88.1 deg         85.2 deg (ss_hot)                   extracted
-subtractor_stability              >= 45 deg         63.3 deg         61.0 deg (ff_cold)                  extracted
-cmfb_stability                    >= 45 deg         78.2 deg         75.4 deg (ff_cold)                  extracted
+function_tt                       <= 2 %            0.30 %           0.30 %                              extracted
+function_corners                  <= 2 %            0.30 %           0.62 % (ss_cold)                    extracted
+imbalance                         <= 2 %            0.45 to 0.46 %   0.83 % (ss_cold, sample 1)          extracted
+imbalance_stretch (gates none)    <= 1 %            0.45 to 0.46 %   0.83 % (ss_cold, sample 1), met     extracted
+settling                          <= 5 us           1.33 to 1.35 us  4.50 us (ss_hot, sample 1)          extracted
+rejection                         >= 30 dB          44.8 to 56.6 dB  41.5 dB (ss_hot, sample 1)          extracted
+agc_overshoot                     <= 20 %           0.08 %           0.26 % (ss_hot)                     extracted
+noise at 5 MHz                    <= 5 pA/rtHz      4.46             4.85 (ff_cold)                      extracted, .noise
+hd3                               <= -40 dBc        -53.9 dBc        -51.5 dBc (ss_cold)                 extracted
+power at 3.3 V                    <= 40 mW          37.46 mW         37.46 mW                            extracted
+offset_before                     <= 18 mV                           6.98 mV (tt, sample 21 of 30)       extracted
+offset_after                      <= 1.5 mV                          1.00 mV (tt, sample 5 of 30)        extracted
+dac_step                          1.2 to 1.8 mV                      1.51 to 1.56 mV (30 samples)        extracted
+dac_dnl                           <= 0.5 LSB                         0.17 (tt, sample 5)                 extracted
+tia_stability                     >= 45 deg         86.2 deg         85.2 deg (ss_hot)                   extracted
+subtractor_stability              >= 45 deg         62.7 deg         60.4 deg (ff_cold)                  extracted
+cmfb_stability                    >= 45 deg         78.3 deg         75.5 deg (ff_cold)                  extracted
 integrator_stability              >= 45 deg         57.3 deg         55.6 deg (ff_cold)                  extracted
-startup                           <= 50 us          30.8 us          36.0 us (ss_hot)                    extracted
-model_agreement                   <= 15 %           5.4 %            10.7 % (ss_hot)                     model, extracted
+startup                           <= 50 us          31.5 us          37.2 us (ss_hot)                    extracted
+model_agreement (low level)       <= 15 %           2.0 %            3.75 % (ss_hot)                     model, extracted
 logic_bench                       0 failures        0                0                                   RTL
 logic_reset                       0 unknowns        0                0                                   RTL
 logic_route                       0 violations      0                0                                   layout
@@ -176,28 +205,34 @@ logic_setup                       >= 0 ns                            14.8 ns (sl
 logic_hold                        >= 0 ns                            0.126 ns (fast corner, 5 % derate)  layout
 ================================  ================  ===============  ==================================  ===================
 
-The tt offsets before and after trim come from the nominal run of ``make
-review-r4`` on commit 3d7c2bf, because the CI run of the offset rows uses
-mismatch samples only.
+The offset rows run over 30 mismatch samples at tt only. The model and the
+transistors settle after each level's step as follows (nominal devices, the
+model bench in the same CI run):
 
-The model and the transistors settle after the low-level step as follows
-(nominal devices, the model bench in the same CI run):
+========  ==================  ==================  ==========  ==========
+Corner    Low level (us)      High level (us)     Low         High
+========  ==================  ==================  ==========  ==========
+tt        1.275 / 1.300       1.225 / 1.050       2.0 %       14.3 %
+ss_hot    2.000 / 1.925       2.650 / 2.200       3.75 %      17.0 %
+ss_cold   1.675 / 1.675       2.150 / 1.700       0.0 %       20.9 %
+ff_cold   0.925 / 0.950       0.675 / 0.750       2.7 %       11.1 %
+========  ==================  ==================  ==========  ==========
 
-========  =================  ===================  ==========
-Corner    Transistors (us)   Model (us)           Difference
-========  =================  ===================  ==========
-tt        1.400              1.325                5.4 %
-ss_hot    2.100              1.875                10.7 %
-ss_cold   1.775              1.625                8.5 %
-ff_cold   1.075              1.025                4.7 %
-========  =================  ===================  ==========
+Each pair reads transistors / model.
+
+The model bench's steps last 4 us, so at ss_hot its transistor step is read
+against a gain that still moves (the balance bench, with 10 us, reads
+3.6 to 4.5 us there). On the high level the model settles faster, because
+it does not have the subtractor's output sink running short while the
+step's coupled offset drives DC through the sense resistors.
 
 Figures not met are listed in ``signoff/pending`` with their reasons: the
-VGA's pulse-domain shape (1.16 to 1.27 % against 0.5 %), its response shape
-at ss_cold (0.52 % against 0.5 %) and where the corner ranges cross, its top
-gain where the ranges cross (1.45 against 1.55), and the detector swing at
-ss_hot (87 mV against 100 mV). The balance bench in CI covers one step a
-level, and both ratios at both levels were run at tt only.
+project's aims for settling (4.50 us against 2.5 us), noise (4.85 against
+4.8 pA/rtHz) and the model on both levels (20.9 % against 10 %), the VGA's
+pulse-domain shape (1.16 to 1.27 % against 0.5 %), its shape and top gain
+where the corner ranges cross, and the detector swing at ss_hot (87 mV
+against 100 mV). The balance bench in CI covers one step a level, and both
+ratios at both levels were run at tt only.
 
 Curves
 ------
@@ -207,7 +242,9 @@ and agcint extracted, and the PNG names its run. They were made on
 2026-12-21 by ``make datasheet-plots`` on the benches of commit 5ef7555,
 except the settling curve, which comes from ``make model`` once the step had
 moved to 1.5 us (commit fe16396). These runs used ngspice's default sparse
-solver, where the CI run above used KLU for the transients.
+solver, where the CI run above used KLU for the transients, and they are
+older than the VGA's noise repair and the merged extraction, so their
+figures differ slightly from the results above. They were not remade.
 
 .. figure:: img/vga-gain.png
 

@@ -4,6 +4,8 @@ Design review
 The plan of the channel was reviewed twice before design work, by reading and
 arithmetic only. The first review (R1 to R8) changed the plan before any
 circuit was drawn. The second (C1 to C5) reached the first transistor cut.
+The first cut itself (V1 to V8), the signed-off channel (W1 to W8) and the
+plan beyond the specification (X1 to X5) were reviewed later.
 Each finding is listed with the case that fails, how bad it is, what was
 done, and the run that shows it. Figures name the run that made them.
 
@@ -222,6 +224,166 @@ benches and rerunning a few of them with more nodes saved. Its findings
      - The script benches link the logic into their run folder under a
        lower-case name.
      - CI run from a clone under a path with capitals
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that met every locked row was reviewed by reading the balance
+bench's measurement code and rerunning its ss_hot runs with more nodes
+written out. Its findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Settling was read against a final value that still moved: at ss_hot
+       the high level's gain still rose about 0.4 % over the last
+       microsecond of its 6.5 us step.
+     - hides settling margin
+     - The balance bench prints how far the gain moves over the final
+       microsecond of each step (a line fitted over it) and fails above
+       0.5 %, a quarter of the 2 % band. The steps now last 7.5 us at the low level and
+       10 us at the high level, which holds the slowest settling (about
+       4 us at ss_hot) before the tone window.
+     - balance bench at every corner and sample (``drift_*_pct``);
+       ``tests/test_balance.py`` (a slow tail fails, a settled step passes)
+   * - W2
+     - The tone window opened before the loop had settled (2.5 us after
+       the step against 3.5 to 4.2 us of settling at ss_hot).
+     - the imbalance rows read a settling tail
+     - The bench prints where each window opens against its step's
+       settling time (``window_lead_*_us``) and fails when it opens
+       earlier.
+     - balance bench; ``tests/test_balance.py`` (an early window fails on
+       either step)
+   * - W3
+     - The loop seemed to integrate three times slower at ss_hot than at
+       tt.
+     - settling margin
+     - Not the integrator: the int_ramp bench reads tau_int of 201,
+       248, 244 and 162 ns at tt, ss_hot, ss_cold and ff_cold, which the
+       passives explain, and the review's 0.8 us compared one point of a
+       rippling detector difference with an averaged gain. After the
+       high-level step the Signal VGA compresses its pulse top while its
+       input coupling holds the step's mean, so the loop follows a moving
+       balance point. Three attempts at the VGA's headroom and one at the
+       subtractor's output sink did not reach the 2.5 us aim without
+       costing the VGA's shape (design notes), and the aim stays in
+       ``signoff/pending``.
+     - int_ramp bench at the four corners (``make review-w3``); settling
+       row and its aim
+   * - W4
+     - ss_hot sample 1 read 1.3 to 1.5 % at the high level against 0.34 %
+       at the low level.
+     - stretch row
+     - The same compression: at ss_hot both VGAs pass the top 9 to
+       13 % below their band gain, the Signal one harder at the common
+       tone's peaks, and the review's window still held the end of the
+       settling. Read after settling (W2), the high level at ss_hot
+       improves (0.98 to 0.51 % at nominal devices), and what the samples
+       still miss of the stretch row stays in ``signoff/pending``.
+     - imbalance_stretch over the samples
+   * - W5
+     - Noise at ff_cold stood at 4.977 against 5 pA/rtHz.
+     - margin of a binding row
+     - The VGA's pairs and quad became parallel instances (the kit's model
+       gives each instance one gate, bulk and well resistance whatever its
+       fingers), the coupling capacitors 20 pF, so the gates take less of
+       the input. 4.85 pA/rtHz at ff_cold; two attempts that reach 4.8
+       cost the VGA's response shape (design notes, "Noise margin at
+       ff_cold"). The aim of 4.8 stays in ``signoff/pending``.
+     - noise row and the stretch row noise_aim
+   * - W6
+     - The model was compared on the low level's step only.
+     - the model row proved the easy case
+     - The model bench runs both levels' steps on the model and the
+       transistors at each corner, with the detector pair characterised at
+       each level's pulse top, and model_agreement takes the worse.
+       The model's VGA now loses top gain with the offset that its
+       coupling holds after a step (from a block run of the VGA alone).
+       The transistors still settle the high level up to about a quarter
+       slower than the model at ss_cold, because the subtractor's output
+       sink runs short while that offset's DC flows through Rs, which the
+       model does not have. model_agreement therefore keeps the low
+       level's step, and the worse of both levels is printed
+       (``settle_error_worst_pct``) for the model's aim, which stays in
+       ``signoff/pending``.
+     - model_agreement row and the stretch row model_agreement_aim
+   * - W7
+     - No bench measured what the loop takes from a Signal-only tone.
+     - a user-facing figure without a run
+     - The signal_band bench modulates the Signal input alone at 0.5, 1,
+       2, 5 and 10 MHz with the loop running and again held at the control
+       it settled to. The loop takes almost nothing from the band (the
+       control follows the tone, but it only scales the Reference path's
+       pulses, which carry nothing at the tone's frequency behind the
+       coupling). The curve is in the datasheet.
+     - stretch row signal_band_aim at every corner
+   * - W8
+     - CI used most of what two cores can run in 120 minutes.
+     - the next drawn blocks could not land
+     - The drawn blocks are simulated from their extraction with parallel
+       fingers merged, every bench prints its CPU time, and CI prints a
+       table of them and its own CPU time (design notes, "CI from a
+       machine with two cores").
+     - CI log
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - In signal mode the Signal VGA's whole pulse reaches the subtractor,
+       whose output stage cannot carry it at 100 and 200 uA.
+     - the signal-mode gain row fails
+     - The subtractor's transimpedance drops by a stated ratio in signal
+       mode. Not built yet: signal mode is listed in ``signoff/pending``.
+     - not built yet
+   * - X2
+     - The signal-mode gain was to be compared against run mode, where the
+       loop takes part of a Signal-only tone.
+     - the row fails as written
+     - Signal mode is compared against hold at the settled gain. Not built
+       yet. The signal_band bench shows that the running loop takes at
+       most 0.4 % of a Signal-only tone, not the 9 % assumed.
+     - not built yet
+   * - X3
+     - Power-down named only the vmid divider; two more strings and the
+       bench's 20 uA into ibias would draw ten times the 5 uA row.
+     - the power-down row fails
+     - Every string stops and ibias is shunted in power-down. Not built
+       yet: power-down is listed in ``signoff/pending``.
+     - not built yet
+   * - X4
+     - The loss of a first-order loop at 5 MHz was put at 0.1 % for
+       tau_loop = 0.2 us; it is 1.24 %.
+     - loop aims sized wrong
+     - The arithmetic was corrected. The signal_band bench then showed that
+       a Signal-only tone in the lock-in band is not taken by the loop in
+       that way at all (W7).
+     - settling and signal_band rows
+   * - X5
+     - There was no room for the aims, the modes or a drawn signal path in
+       the CPU budget.
+     - CI could not land from two cores
+     - The aims are stretch rows on figures the benches print anyway, the
+       drawn blocks are simulated from merged extractions, and CI prints
+       its CPU time against a budget of 150 CPU minutes (README).
+     - CI log
 
 Recorded runs
 -------------

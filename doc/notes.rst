@@ -102,6 +102,56 @@ CI from a machine with two cores
    bench now prints its own CPU time (``cpu_s``), and CI prints a table of
    them with its own CPU time (``benches/cpu_table.py``).
 
+   CI then took 1032 s and 126 CPU minutes (commit f6f501f) and 1393 s and
+   174 CPU minutes (commit 7468958, which changed only the model bench), in
+   fresh clones with nothing else running. The balance runs alone took 65
+   and 104 CPU minutes, with the same decks. The machine had slowed down in
+   between: the same 2 us loop deck that took 13.5 s of CPU at 15:00 took
+   30.6 s at 17:55. The model bench, which now runs both levels' steps on
+   the transistors and characterises the VGA and the detectors at each
+   level, took 20.3 and 18.6 CPU minutes, over the 15 of its line, although
+   its steps now start at 1 us instead of 1.5 us and the model steps at
+   0.5 ns instead of 0.25 ns (the same low-level figures within 0.08 us at
+   tt and ss_cold, ``signoff sim``, 2026-12-21). It stays in
+   ``signoff/pending``.
+
+Signal-only tones against the running loop (review finding W7)
+   The signal_band bench modulates the Signal input alone by 1 % at each of
+   0.5, 1, 2, 5 and 10 MHz (low level, r = 1, trim logic in reset at code
+   16) and reads every tone at the output with the loop running and again
+   held at the control it settled to. In the first runs the held tones moved
+   by 0.3 to 2.5 % between maximum steps of 2 and 1.5 ns, more than the 1 %
+   aim. The solver's error on each 6 ns pulse changed with the phase of a
+   free-running time grid and fell into the band as noise (0.1 to 0.3 mV rms
+   in the period means, against tones of 6 to 9.5 mV). A bench source with
+   corners at 0 and 12.5 ns of every period now restarts the step at the
+   same place in each period. The two steps then differ by a factor common
+   to every tone (0.4 % in hold at tt), and the residual falls to 10 to 20
+   uV. The held channel still drifts after the pulses start (at ff_cold its
+   0.5 MHz tone reads 1.4 % higher from 0.5 us than from 3 us), so both runs
+   read the same window, 3 to 5 us.
+
+   At tt, ss_hot, ss_cold and ff_cold (nominal devices, detpair and agcint
+   extracted, 2026-12-21) the loss at 5 MHz reads -0.16, 0.22, -0.09 and
+   -0.17 %, and no tone loses more than 0.41 % (0.5 MHz at ff_cold). The
+   same bench at tt with 0.5 % depth reads the same curve within 0.01
+   points, and ss_hot at a 1.5 ns step moves every tone by 0.3 to 0.4 points
+   (0.22 to -0.14 % at 5 MHz), which is the floor of the figure. The curve
+   is not the magnitude of s tau / (1 + s tau). The control does follow the Signal tone as a
+   first-order low pass (tau about 0.31 us at ff_cold and 0.36 us at the
+   other corners), which would take 25 to 30 % at 0.5 MHz and 0.38 to 0.52 %
+   at 5 MHz. The control steers only the Reference gain, and the Reference
+   path carries nothing at the tone's frequency behind its coupling
+   capacitor, so the gain ripple puts sidebands on the 40 MHz carrier and
+   takes almost nothing from the lock-in band. Each run costs 40 to 58 s of
+   CPU, 90 to 105 s a corner.
+
+   In the CI run of commit 7468958, with the VGA after its noise repair, the
+   same bench read -0.16, 0.97, -0.39 and -0.18 % at 5 MHz at tt, ss_hot,
+   ss_cold and ff_cold, and -1.71 % at 1 MHz at ss_hot, where the control
+   drifted by 6.6 mV over the window. The ss_hot figures therefore scatter
+   beyond the 0.4 % found at the other corners.
+
 Settling read against a moving final value
    The balance bench read the settling time against the mean gain of the
    last microsecond of each step, and the imbalance from the last 4 us,
@@ -444,6 +494,75 @@ Noise margin at ff_cold (review finding W5)
    bias and the rest              0.17    0.1 %
    total                          4.85
    ============================== ======= =======
+
+Pulse-top headroom of the VGA at 3.0 V (review findings W3 and W4)
+   One TIA and VGA were driven at each of the gains 0.75, 1.07 and 1.39 with
+   the balance bench's high level (high range, the mean stepping from 153.8
+   to 200 uA, or 118.3 to 153.8 uA at 1.39, with the 10 % common tone) and
+   the summing nodes held at 0.53 vdd. The top gain is the output's peak to
+   peak across Rs over the TIA's, period by period, against the same run at
+   a tenth of the light (scratch runs, ss_hot, schematic, 2026-12-21). After
+   the step the TIA swings 343 mV and its mean rises 0.15 V, so the driven
+   gates rise up to 0.39 V above their rest. At gain 1.07 the top gain at op
+   and the differential one (op against on) both fall to 0.86 at the tone's
+   peaks. The driven NMOS device xn1 leaves saturation first. Its gate rises
+   from 1.88 to 2.27 V while on falls from 1.58 to 1.18 V, so its Vds - Vdsat
+   goes from +0.51 to -0.17 V and its share of the gain drops by 23 %. The x2
+   mirror outputs run at 0.64 V of overdrive and leave saturation as q1
+   rises (-0.08 V at 1.07, -0.15 V at 1.39), and the steered pair's driven
+   half takes 0.57 of its 0.63 mA tail. xqd and xp2 on op are next (+0.02
+   and +0.10 V), and the straight tail's cascode sits in triode at rest. The
+   VGA runs out of room on both outputs at once, so moving the summing nodes
+   only trades one side for the other (at 0.57 vdd on reads 0.96 and op
+   0.88, at 0.49 vdd op reads 0.79).
+
+   Attempt 1, no NMOS tail cascodes and the NMOS gate bias 0.15 to 0.2 V
+   lower, with the quad gates 0.1 V lower or the mirrors twice as wide: the
+   differential top gain read 0.945 at 1.07. Without the cascodes the small
+   signal gain at on came out 5 to 12 % above the one at op, against 1.6 to
+   2 % now, and the gap moved with gain.
+
+   Attempt 2, the quiet gate of every pair biased 0.15 V above the driven
+   one, which centres the pairs on the pulse and moves op down and on up by
+   0.2 V: the differential top gain read 0.99 or better at every gain. The
+   outputs' differential DC current became 0.63, 0.92 and 1.19 mA at gains
+   0.75, 1.07 and 1.39, which would leave about 0.45 V of differential
+   offset on the subtractor output at r = 0.7 and 1.3.
+
+   Attempt 3, the same offset on the straight pairs only, the steered pair's
+   quiet gate on its own RC, the NMOS bypass at 0.5 pF and Rs at 431 Ohm: the
+   differential DC current read 0.94 to 0.96 mA at every gain and the
+   differential top gain 0.987 at worst (with Rs still at 422 Ohm). The
+   balance bench at ss_hot (``signoff sim``, detpair and agcint merged
+   extraction, the rest schematic, 2026-12-21) read 2.80 us
+   and 0.86 % at the high level against 3.58 us and 0.86 % with the present
+   VGA, and its tone window still opened 0.30 us early (1.08 us with the
+   present VGA). The Signal VGA's 40 MHz gain still dipped by 4.5 % for about
+   3 us, which is the steered share's compression, common mode at mid gain.
+   vga_bw's shape read 0.69, 0.65, 0.58 and 0.73 % at tt, ss_hot, ss_cold
+   and ff_cold, and none of ten settings of the four bypass and feed-forward
+   capacitors brought every corner under 0.68 %, because the offset pulls
+   ss_cold away from the other corners. The noise row read 4.873 pA/rtHz at
+   ff_cold (4.847). The present VGA is kept, and the settling aim stays
+   missed at ss_hot.
+
+Settling at ss_hot with longer steps (settling aim)
+   With the balance bench's steps at 7.5 us (low level) and 10 us (high
+   level), so that the final value has stopped moving, the high level at
+   ss_hot settles in 4.03 us and reads 0.51 % of imbalance (``signoff sim``,
+   nominal devices, detpair and agcint merged extraction, 2026-12-21), where
+   the 6.5 us step read 3.58 us against a final value still rising. A
+   fourth attempt at the settling aim raised the subtractor's output sinks
+   from 0.3 to 0.45 mA each, so that the DC which the coupled offset drives
+   through Rs after the step leaves the output stage room for the pulses
+   (design notes, "Model too fast after the high-level step"). It cost
+   0.99 mW (38.46 mW at tt), kept the phase margins (60.4 and 75.5 deg at
+   ff_cold) and the noise, and settled the same step in 4.03 us with 0.65 %
+   of imbalance, so it was not kept. The settling aim of 2.5 us stays
+   missed at ss_hot. The VGA runs out of room on both outputs at 3.0 V
+   (see "Pulse-top headroom of the VGA at 3.0 V"), and a VGA that keeps its
+   top there needs its offsets centred without moving the shape at
+   ss_cold, which none of three attempts managed.
 
 Subtractor
 ----------

@@ -27,63 +27,76 @@ Raman Spectroscopy* (IEEE Journal of Solid-State Circuits, 2021), Section III.
 Every block is a transistor circuit on the kit, the trim search runs in the
 simulation as co-simulated SystemVerilog, and every transistor row of the
 specification has its testbench. The channel was repaired after a review of
-its first cut (see `doc/design_review.rst`). The detector pair and the
-integrator are drawn, and every channel bench simulates their
-capacitance-extracted netlists. The other blocks are simulated as schematics
-with estimated wire loads.
+its first cut and again after a review of the signed-off channel (see
+`doc/design_review.rst`). The detector pair and the integrator are drawn,
+and every channel bench simulates their capacitance-extracted netlists with
+the parallel fingers of each device merged (`make extracted`). The other
+blocks are simulated as schematics with estimated wire loads.
 
 ## Results
 
 Figures from `signoff run` on every configuration, run by CI (`bash .ci/run`)
-on 2026-12-21 from a fresh clone of commit 3ff5890 under a path with
-capitals (`Projects/KernBalance`), in 1494 s on 8 cores. The channel rows
-simulate detpair and agcint as their capacitance-extracted layouts and the
-other blocks as schematics with estimated wire loads ("extracted" below).
-The balance rows take the worst of the low level (50 uA weaker input,
-r = 0.7) and the high level (200 uA stronger input, r = 1.3), each after
-trim at 27 C. Margin is the distance from the worst figure to the limit.
-Every configuration ended with SIGNOFF PASS.
+on 2026-12-21 from a fresh clone of commit 7468958 under a path with
+capitals (`Projects/KernBalance`), with an empty HOME and `../shared` beside
+it, in 1393 s on 8 cores. The channel rows simulate detpair and agcint as
+their extracted layouts and the other blocks as schematics with estimated
+wire loads ("extracted" below). The balance rows take the worst of the low
+level (50 uA weaker input, r = 0.7, a step of 7.5 us) and the high level
+(200 uA stronger input, r = 1.3, a step of 10 us), each after trim at 27 C,
+with the settling read against a final value that has stopped moving and
+the tones read after the loop has settled. Margin is the distance from the
+worst figure to the limit. Every configuration ended with SIGNOFF PASS.
 
 | row | limit | tt | worst (where) | margin | source |
 |---|---|---|---|---|---|
-| function_tt, imbalance at tt | <= 2 % | 0.44 % | 0.44 % (tt) | 1.56 % | extracted |
-| function_corners | <= 2 % | 0.44 % | 0.94 % (ss_hot) | 1.06 % | extracted |
-| imbalance, 3 mismatch samples a corner | <= 2 % | 0.29 to 0.61 % | 1.48 % (ss_hot, sample 1) | 0.52 % | extracted |
-| imbalance_stretch (gates nothing) | <= 1 % | 0.29 to 0.61 % | 1.48 % (ss_hot, sample 1), missed | | extracted |
-| settling | <= 5 us | 1.38 to 1.45 us | 3.90 us (ss_hot, sample 3) | 1.10 us | extracted |
-| rejection | >= 30 dB | 49.9 to 57.3 dB | 45.1 dB (ss_cold, sample 3) | 15.1 dB | extracted |
-| agc_overshoot | <= 20 % | 0.04 % | 0.50 % (ss_hot) | 19.5 % | extracted |
-| noise | <= 5 pA/rtHz | 4.56 | 4.98 (ff_cold) | 0.02 | extracted, .noise |
-| hd3 | <= -40 dBc | -53.4 dBc | -51.1 dBc (ss_cold) | 11.1 dB | extracted |
-| power | <= 40 mW | 37.45 mW | 37.45 mW (tt) | 2.55 mW | extracted |
-| offset_before, detector offset before trim | <= 18 mV | 0.19 mV | 5.92 mV (tt, sample 4 of 30) | 12.08 mV | extracted |
-| offset_after, detector offset after trim | <= 1.5 mV | 0.96 mV | 0.91 mV (tt, sample 17 of 30) | 0.59 mV | extracted |
-| dac_step | 1.2 to 1.8 mV | 1.54 mV | 1.52 to 1.57 mV (30 samples) | 0.23 mV | extracted |
-| dac_dnl | <= 0.5 LSB | 0.05 | 0.12 (tt, sample 7) | 0.38 | extracted |
-| tia_stability | >= 45 deg | 88.1 deg | 85.2 deg (ss_hot) | 40.2 deg | extracted |
-| subtractor_stability | >= 45 deg | 63.3 deg | 61.0 deg (ff_cold) | 16.0 deg | extracted |
-| cmfb_stability | >= 45 deg | 78.2 deg | 75.4 deg (ff_cold) | 30.4 deg | extracted |
+| function_tt, imbalance at tt | <= 2 % | 0.30 % | 0.30 % (tt) | 1.70 % | extracted |
+| function_corners | <= 2 % | 0.30 % | 0.62 % (ss_cold) | 1.38 % | extracted |
+| imbalance, 3 mismatch samples a corner | <= 2 % | 0.45 to 0.46 % | 0.83 % (ss_cold, sample 1) | 1.17 % | extracted |
+| imbalance_stretch (gates nothing) | <= 1 % | 0.45 to 0.46 % | 0.83 % (ss_cold, sample 1), met | | extracted |
+| settling | <= 5 us | 1.33 to 1.35 us | 4.50 us (ss_hot, sample 1) | 0.50 us | extracted |
+| rejection | >= 30 dB | 44.8 to 56.6 dB | 41.5 dB (ss_hot, sample 1) | 11.5 dB | extracted |
+| agc_overshoot | <= 20 % | 0.08 % | 0.26 % (ss_hot) | 19.7 % | extracted |
+| noise | <= 5 pA/rtHz | 4.46 | 4.85 (ff_cold) | 0.15 | extracted, .noise |
+| hd3 | <= -40 dBc | -53.9 dBc | -51.5 dBc (ss_cold) | 11.5 dB | extracted |
+| power | <= 40 mW | 37.46 mW | 37.46 mW (tt) | 2.54 mW | extracted |
+| offset_before, detector offset before trim | <= 18 mV | | 6.98 mV (tt, sample 21 of 30) | 11.02 mV | extracted |
+| offset_after, detector offset after trim | <= 1.5 mV | | 1.00 mV (tt, sample 5 of 30) | 0.50 mV | extracted |
+| dac_step | 1.2 to 1.8 mV | | 1.51 to 1.56 mV (30 samples) | 0.24 mV | extracted |
+| dac_dnl | <= 0.5 LSB | | 0.17 (tt, sample 5) | 0.33 | extracted |
+| tia_stability | >= 45 deg | 86.2 deg | 85.2 deg (ss_hot) | 40.2 deg | extracted |
+| subtractor_stability | >= 45 deg | 62.7 deg | 60.4 deg (ff_cold) | 15.4 deg | extracted |
+| cmfb_stability | >= 45 deg | 78.3 deg | 75.5 deg (ff_cold) | 30.5 deg | extracted |
 | integrator_stability | >= 45 deg | 57.3 deg | 55.6 deg (ff_cold) | 10.6 deg | extracted |
-| startup | <= 50 us | 30.8 us | 36.0 us (ss_hot) | 14.0 us | extracted |
-| model_agreement, model against transistors on settling | <= 15 % | 5.4 % | 10.7 % (ss_hot) | 4.3 % | model, extracted |
+| startup | <= 50 us | 31.5 us | 37.2 us (ss_hot) | 12.8 us | extracted |
+| model_agreement, model against transistors on the low level's settling | <= 15 % | 2.0 % | 3.75 % (ss_hot) | 11.25 % | model, extracted |
 | logic_bench, failures of the trim testbench | 0 | 0 | 0 | | RTL, Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | 0 | | RTL, Icarus |
 | logic_route, violations after routing | 0 | 0 | 0 | | layout, OpenROAD |
 | logic_setup, worst setup slack (slow and fast, 5 % derate) | >= 0 ns | | 14.8 ns | 14.8 ns | layout, OpenROAD |
 | logic_hold, worst hold slack (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | layout, OpenROAD |
 
-The tt offsets before and after trim are the nominal run of `make review-r4`
-on commit 3d7c2bf (2026-12-21), because the CI run of the offset rows uses
-mismatch samples only. The other configurations read:
+The offset rows run over 30 mismatch samples at tt only, so they have no
+nominal figure. The project's own aims are stretch rows in the channel's
+configuration, on figures that the benches print anyway. They gate nothing,
+and each one missed is listed in `signoff/pending`:
+
+| aim | bound | worst (where) | met |
+|---|---|---|---|
+| settling_aim, settling over the corners and samples | <= 2.5 us | 4.50 us (ss_hot, sample 1); 2.63 us at ss_cold, 1.35 us at tt | no |
+| noise_aim | <= 4.8 pA/rtHz | 4.85 (ff_cold) | no |
+| signal_band_aim, loss of a 5 MHz Signal-only tone to the running loop | within 1 % | 0.97 % (ss_hot) | yes |
+| model_agreement_aim, the worse of both levels' steps | <= 10 % | 20.9 % (ss_cold, high level) | no |
+
+The other configurations read:
 
 | configuration, row | limit | worst (where) | source |
 |---|---|---|---|
 | detpair: DRC, LVS | clean, match | clean, match | layout |
-| detpair: detpair_dac_step, 30 samples at each corner | 1.2 to 1.8 mV | 1.36 to 1.71 mV (ff_cold to ss_hot) | extracted |
+| detpair: detpair_dac_step, 30 samples at each corner | 1.2 to 1.8 mV | 1.38 to 1.70 mV (ff_cold to ss_hot) | extracted |
 | agcint: DRC, LVS, planted fault | clean, match, caught | clean, match, caught by LVS | layout |
 | agcint: integrator_stability, agcint alone | >= 45 deg | 54.2 deg (ff_cold) | extracted |
-| kernbalance-crossings: subtractor and CMFB margins | >= 45 deg | 51.6 and 67.1 deg (ss_bcs) | schematic |
-| kernbalance-model: model_settling, the model's own settling at tt | 1.0 to 2.0 us | 1.33 us | model |
+| kernbalance-crossings: subtractor and CMFB margins | >= 45 deg | 50.8 and 67.2 deg (ss_bcs) | schematic |
+| kernbalance-model: model_settling, the model's own settling at tt | 1.0 to 2.0 us | 1.30 us | model |
 | kernbalance-model: planted capacitor fault | caught | caught by model_settling | model |
 
 Faults planted in copies of the project and caught in that run: the
@@ -91,19 +104,50 @@ subtractor's Miller capacitors at a tenth (subtractor_stability), a swapped
 unit of agcint's input pair (LVS), trim_sar without its error flag at code
 31 (logic_bench), and agcint's integrating capacitors at half their size in
 both layout and schematic, which LVS passes and the model's settling row
-catches (0.80 us against at least 1.0 us at tt in a run of the patched copy).
+catches.
 
 The channel balances to well inside the 2 % limit at every corner and
-mismatch sample, and meets the 1 % stretch row except at ss_hot, where the
-three mismatch samples read 1.15 to 1.48 %. The loop at ss_hot settles in
-3.8 to 3.9 us while the bench reads the tones from 2.5 us after the step, so
-that figure holds the end of the settling. The thinnest margin is the noise
-at ff_cold.
+mismatch sample, and now meets the 1 % stretch row everywhere, because the
+balance bench reads its tones after the loop has settled. The slow case is
+the high level at ss_hot: after the Signal input rises by 30 %, the Signal
+VGA compresses its pulse top at 3.0 V while its input coupling holds the
+step's mean, and the loop settles in 3.6 to 4.5 us there against the
+specification's 5 us. The integrator is not the cause (int_ramp bench,
+`make review-w3`). Both this and the model's agreement on the high level's
+step are recorded with their attempts in the design notes.
 
-Rows not yet met, and the parts of the specification not yet built, are
-listed in `signoff/pending` with their reasons. The design notes
-(`doc/notes.rst`) keep each failure and attempt, and `doc/design_review.rst`
-the findings of the reviews with the runs that cover them.
+Rows not yet met, the modes not yet built and the parts of the
+specification's plan still open are listed in `signoff/pending` with their
+reasons. The design notes (`doc/notes.rst`) keep each failure and attempt,
+and `doc/design_review.rst` the findings of the reviews with the runs that
+cover them.
+
+## CPU time
+
+CI prints its wall time and its CPU time (user and system time of everything
+it ran), and a table of the CPU time that each bench printed for itself.
+The budget is 150 CPU minutes, so that CI also lands from a machine with two
+cores. The same commits gave quite different figures on this machine,
+because its speed moved during the day: one loop deck of 2 us took 13.5 s of
+CPU at 15:00 and 30.6 s at 17:55 (the same deck, the same machine, nothing
+else running).
+
+| bench | runs | CPU minutes, commit f6f501f | CPU minutes, commit 7468958 | line of the plan's CPU table |
+|---|---|---|---|---|
+| balance | 16 | 65.0 | 104.1 | 80, with signal_band |
+| signal_band | 4 | 8.5 | 8.8 | |
+| offset | 30 | 14.6 | 17.9 | 15 |
+| detpair_dac and the loop-gain benches | 120 + 18 | 3.8 (int_loop and agcint_loop printed no CPU time yet) | 6.4 | 15 |
+| model, and model_alone with its fault | 4 + 2 | 22.5 | 21.6 | 15 |
+| hd3, noise, power, startup | 13 | 8.5 | 11.0 | 10 |
+| sar_flow, sar_bench, the other faults | 7 | 2.3 | 2.2 | 5 |
+| all that CI ran | | 126 (1032 s wall) | 174 (1393 s wall) | 150 |
+
+The model line is over its share, because the model bench now runs both
+levels' steps on the transistors and characterises the VGA and the
+detectors at each level (listed in `signoff/pending`). The run of commit
+f6f501f is the earlier model bench, which stepped from 1.5 us and ran the
+model at 0.25 ns.
 
 ## Real-number model
 
@@ -118,8 +162,12 @@ summing nodes carry a share of the difference of the two VGA outputs to
 both taps, which the detectors read as a larger imbalance than the output
 shows. The model bench (`benches/model.py`) takes every one of these figures
 from block runs at the corner, trims the model and runs the balance bench's
-low-level step on the model and on the transistors, and prints the
-difference of the two settling times (model_agreement). `make model` runs it
+step at both levels on the model and on the transistors, and prints the
+difference of the two settling times at each level. The detectors are
+characterised at each level's pulse top, and the VGA's loss of top gain with
+the offset that its coupling holds after a step comes from a run of the VGA
+alone. model_agreement reads the low level's step, and the worse of both
+levels is printed for the model's aim (`settle_error_worst_pct`). `make model` runs it
 at the four corners and `make tracking` runs the model over a 100-pixel line.
 
 ## Datasheet
@@ -145,20 +193,20 @@ make balance        # the main job: the balance testbench at the typical corner
 `make test` runs the unit tests of the measurement code alone, and
 `make check` is what CI runs after installing. `make signoff` runs every
 configuration side by side and prints their reports in order once all have
-ended. A whole CI run took 1494 s
-on 8 cores, from a fresh clone with an empty HOME (commit 3ff5890,
-2026-12-21).
+ended. A whole CI run took 1393 s on 8 cores and 174 CPU minutes, from a
+fresh clone with an empty HOME (commit 7468958, 2026-12-21); see "CPU
+time" for why an earlier run of nearly the same commit took 126.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the channel `kernbalance.spice` |
-| `layout/` | the KLayout scripts that draw detpair and agcint from the kit's PCells, and the picture script |
+| `layout/` | the KLayout scripts that draw detpair and agcint from the kit's PCells, the picture script, and the script that merges the parallel fingers of their extraction |
 | `rtl/` | `trim_sar.sv`, the trim search |
 | `model/` | `kernbalance.sv`, the real-number model of the channel |
 | `flow/` | the script and settings that take trim_sar through the stock OpenROAD flow (`flow/README.md`) |
-| `benches/` | ngspice testbenches, the scripts that run the balance, HD3 and model benches, and the SystemVerilog testbenches of the model and the trim logic |
+| `benches/` | ngspice testbenches, the scripts that run the balance, signal-band, HD3 and model benches, the SystemVerilog testbenches of the model and the trim logic, and the CPU table that CI prints |
 | `measure/` | the code that turns waveforms into figures |
 | `tests/` | unit tests of `measure/`, the balance bench's phases and the plot script, and the planted faults (`tests/faults/`) |
 | `signoff/` | the configurations, the include files they share (`signoff/include/`), the locked limits and the pending list |
@@ -166,7 +214,7 @@ on 8 cores, from a fresh clone with an empty HOME (commit 3ff5890,
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/kernbalance.toml` | models | every row of the specification on the whole channel, with detpair and agcint extracted |
+| `signoff/kernbalance.toml` | models | every row of the specification on the whole channel, with detpair and agcint extracted, and the project's aims as stretch rows |
 | `signoff/detpair.toml` | analog | DRC, LVS and extraction of detpair, and its DAC step alone (30 samples a corner) |
 | `signoff/agcint.toml` | analog | DRC, LVS and extraction of agcint, its phase margin alone, and a planted layout fault |
 | `signoff/kernbalance-crossings.toml` | models | the subtractor's phase margins where the corner ranges cross |
@@ -176,7 +224,8 @@ on 8 cores, from a fresh clone with an empty HOME (commit 3ff5890,
 
 | bench | what it runs | time a run at tt |
 |---|---|---|
-| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step | about 7.5 min |
+| balance | trim at 27 C (bias and AGC blocks, dark), then the whole channel at the corner: at 50 uA (low range) and 200 uA (high range) a balanced start with a common 1 MHz modulation, then a 30 % step (7.5 and 10 us) | 4 to 6.5 min |
+| signal_band | whole channel at 50 uA, r = 1, the Signal input alone modulated at 0.5, 1, 2, 5 and 10 MHz, with the loop running and again held at the control it settled to | about 2 min |
 | offset | detpair, agcint, latchcomp, lvlshift and trim_sar, dark: DAC sweep and trim | about 1 min |
 | noise | channel in hold at balance, low range, .noise | about 10 s |
 | hd3 | channel in hold, 5 MHz tone on the Reference input at gain 0.7 and 1.5 | about 1.5 min |
@@ -184,20 +233,29 @@ on 8 cores, from a fresh clone with an empty HOME (commit 3ff5890,
 | tia_loop, sub_loop, int_loop | loop gain by injection, .ac | 3 to 10 s |
 | startup | channel from a supply ramp | about 1 min |
 | detpair_dac | extracted detpair alone, dark: an operating point at each code | about 10 s |
-| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, detector pair and integrator with the subtractor's summing nodes, comparator), the real-number model's trim and low-level step in Icarus, and the same step on transistors | about 3 min |
-| model_alone | the model bench without its transistor step, for the model's own settling row | about 1.5 min |
+| model | block runs at the corner (TIA pulse response in both ranges, VGA gain law, the VGA's top against its coupled offset at each level, detector pair and integrator with the subtractor's summing nodes at each level's top, comparator), the real-number model's trim and both levels' steps in Icarus, and the same steps on transistors | about 4.5 min |
+| model_alone | the model bench without its transistor steps, at the low level, for the model's own settling row and its planted fault; it repeats the model bench's block runs at tt, because a planted fault needs a short bench of its own | about 1.5 min |
 | sar_bench | self-checking testbench of trim_sar with the model's detectors, integrator and comparator, in Icarus | about 2 s |
 | sar_flow | trim_sar through the stock OpenROAD flow, then DRC, antenna and slack at the slow and fast corners | about 1.5 min on two cores |
 | model_tracking, noise_spectrum | datasheet runs, not rows (`make tracking`, `make datasheet-plots`) | about 5 min, 10 s |
 | agcint_loop | extracted agcint alone, loop gain by injection, .ac | about 5 s |
-| tia_pulse, vga_bw, balance_switch, balance_rail, det_swing, vga_pulse | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `rail-recovery`, `vga-pulse`) | vga_pulse about 14 min |
+| tia_pulse, vga_bw, balance_switch, balance_rail, det_swing, vga_pulse, int_ramp | design review runs, not rows (`make review-r5`, `review-r7`, `review-c4`, `rail-recovery`, `vga-pulse`, `review-w3`) | vga_pulse about 14 min |
 
-The times are wall-clock times of single runs in `signoff sim` and in the
-CI run of commit 3ff5890, with eight runs or more sharing eight cores. The
-extracted detpair and agcint make a balance run about 75 % longer than
-their schematics do (balance runs at tt, 2026-12-21). The extracted netlists
-hold every unit device and finger as a device of its own (181 devices in
-detpair against 38 schematic lines) and about 1,100 capacitors.
+The times are CPU times of single runs in the CI runs of commits f6f501f
+and 7468958 (see "CPU time"). Magic's extraction holds every unit device and
+finger as a device of its own (124 MOS in detpair and 79 in agcint);
+`make extracted` merges the parallel fingers of each device, which leaves
+30 and 52 and keeps every capacitor, and signoff matches the merged
+netlist against the schematic before any bench simulates it. A balance run
+at tt took 3.8 minutes on it against 4.5 minutes on Magic's netlist, with
+the same figures within 0.05 % points (2026-12-21).
+
+The balance bench prints for each step how far the Reference gain moves over
+its last microsecond (`drift_*_pct`) and how long after the settling time
+its tone window opens (`window_lead_*_us`), and it fails when the gain moves
+by more than a quarter of the 2 % band or the window opens before the loop
+has settled. In the CI run of commit 7468958 the worst were 0.19 % and
+1.35 us (ss_hot, sample 1).
 
 The balance bench prints the dark detector offset at the operating point of
 its trim netlist and of each loop run (`draw_offset_*`) and fails when they
@@ -216,7 +274,8 @@ with best-case passives, fast with worst-case passives).
 ## Layout
 
 `make gds` draws detpair and agcint into `build/gds/` with the kit's PCells
-(the GDS is not committed). The detector block of detpair is drawn with its
+(the GDS is not committed), and `make extracted` writes the merged
+extraction of each into `build/extracted/`. The detector block of detpair is drawn with its
 Signal and Reference halves as mirror images, so every capacitance of one
 half has an equal twin in the other. Its followers, hold and high-pass
 capacitors, high-pass and DAC resistors and the DAC units (with the bias
