@@ -37,7 +37,7 @@ LOOP_STEPS_NS = (2, 1.5)
 SEQUENCES = {
     # One step a level, the slow direction at the low level. Each step holds
     # its slowest settling at any corner and sample, plus the 4 us tone
-    # window, plus margin: at ss_hot the high level settles in up to 3.6 us
+    # window, plus margin: at ss_hot the high level settles in up to 4.5 us
     # and still moves about 0.7 % over its sixth microsecond, because the
     # Signal VGA's input coupling holds the step's mean for microseconds.
     "ci": {
