@@ -267,7 +267,8 @@ written out. Its findings and what was done about them:
        tt.
      - settling margin
      - Not the integrator: the int_ramp bench reads tau_int of 201,
-       248, 244 and 162 ns at tt, ss_hot, ss_cold and ff_cold, which the
+       248, 244 and 162 ns at tt, ss_hot, ss_cold and ff_cold
+       (``signoff sim``, detpair and agcint extracted, 2026-12-21), which the
        passives explain, and the review's 0.8 us compared one point of a
        rippling detector difference with an averaged gain. After the
        high-level step the Signal VGA compresses its pulse top while its
@@ -286,7 +287,8 @@ written out. Its findings and what was done about them:
        13 % below their band gain, the Signal one harder at the common
        tone's peaks, and the review's window still held the end of the
        settling. Read after settling (W2), the high level at ss_hot
-       improves (0.98 to 0.51 % at nominal devices), and what the samples
+       improves (0.98 % in a ``signoff sim`` run with the 6.5 us step,
+       0.51 % in the CI run of commit 7468958, nominal devices, extracted), and what the samples
        still miss of the stretch row stays in ``signoff/pending``.
      - imbalance_stretch over the samples
    * - W5
@@ -295,7 +297,8 @@ written out. Its findings and what was done about them:
      - The VGA's pairs and quad became parallel instances (the kit's model
        gives each instance one gate, bulk and well resistance whatever its
        fingers), the coupling capacitors 20 pF, so the gates take less of
-       the input. 4.85 pA/rtHz at ff_cold; two attempts that reach 4.8
+       the input. 4.85 pA/rtHz at ff_cold (CI run of commit 7468958,
+       extracted, .noise); two attempts that reach 4.8
        cost the VGA's response shape (design notes, "Noise margin at
        ff_cold"). The aim of 4.8 stays in ``signoff/pending``.
      - noise row and the stretch row noise_aim
@@ -359,7 +362,9 @@ Review of the plan beyond the specification
      - the row fails as written
      - Signal mode is compared against hold at the settled gain. Not built
        yet. The signal_band bench shows that the running loop takes at
-       most 0.4 % of a Signal-only tone, not the 9 % assumed.
+       most 0.63 % of a Signal-only tone at tt, ss_cold and ff_cold, and
+       up to 1.7 % at ss_hot where the channel still drifts over the window
+       (CI run of commit 7468958, extracted), not the 9 % assumed.
      - not built yet
    * - X3
      - Power-down named only the vmid divider; two more strings and the
