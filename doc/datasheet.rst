@@ -3,12 +3,14 @@ kernbalance datasheet
 
 kernbalance is one channel of an autobalanced differential photocurrent
 readout for stimulated Raman microscopy, on IHP SG13G2 with the 3.3 V
-sg13_hv devices. It takes the Signal and Reference photodiode currents, 40 MHz
-trains of short laser pulses of 50 to 200 uA mean, and hands their balanced
-difference to a lock-in demodulator. An AGC loop keeps both paths at the same
-pulse amplitude over a Signal/Reference power ratio of 0.7 to 1.3, so the
-laser's intensity noise, which both beams share, cancels at the output and
-the stimulated Raman loss on the Signal beam remains.
+sg13_hv devices. It takes the Signal and Reference photodiode currents, 40
+MHz trains of short laser pulses of 50 to 200 uA mean, and hands their
+balanced difference to a lock-in demodulator. Its balance figures are given
+for sin² photocurrent pulses 6 ns wide at the base, every 25 ns, peaking at
+8.3 times the mean. An AGC loop keeps both paths at the same pulse amplitude
+over a Signal/Reference power ratio of 0.7 to 1.3, so the laser's intensity
+noise, which both beams share, cancels at the output and the stimulated
+Raman loss on the Signal beam remains.
 
 Block diagram
 -------------
@@ -79,14 +81,17 @@ hold   ``agc_hold`` high                 ``gain_set``               reset
 trim   ``trim_start``, until trim_done   vmid                       reset and integrated by trim_sar
 =====  ================================  =========================  ==================================
 
-In run mode the loop settles a 30 % step of the ratio to within 2 % in
-1.2 to 1.35 us at tt, 0.8 to 1.05 us at ff_cold and 2.3 to 2.6 us at
-ss_cold, and in 2.0 to 2.2 us at the low level and 3.6 to 4.5 us at the
-high level at ss_hot (balance bench, nominal devices and three mismatch
-samples, CI run of commit 7468958). The slow case is a rise of the Signal
-input at 3.0 V and the slow corner: the Signal VGA then compresses its pulse
-top while its input coupling holds the step's mean for several
-microseconds, and the loop follows the moving balance point.
+In run mode the loop settles to within 2 % in 1.2 to 1.35 us at tt, 0.8 to
+1.05 us at ff_cold and 2.3 to 2.6 us at ss_cold, and in 2.0 to 2.2 us at the
+low level and 3.6 to 4.5 us at the high level at ss_hot (balance bench,
+nominal devices and three mismatch samples, CI run of commit 7468958). These
+figures come from the balance bench's two steps of 30 %, the low level's
+fall from r = 1 to 0.7 and the high level's rise from r = 1 to 1.3. The
+reverse steps (the low level rising to r = 1.3, the high level falling to
+r = 0.7) are not among them. The slow case is a rise of the Signal input at
+3.0 V and the slow corner: the Signal VGA then compresses its pulse top
+while its input coupling holds the step's mean for several microseconds, and
+the loop follows the moving balance point.
 
 The loop steers only the Reference gain, and the Reference path carries
 nothing at the lock-in frequency behind its input coupling. A modulation of
@@ -170,44 +175,163 @@ agcint as their capacitance-extracted layouts, with the parallel fingers of
 each device merged, and the other blocks as schematics with estimated wire
 loads ("extracted"). "model" marks a figure of the real-number model, "RTL"
 one of the trim logic in Icarus and "layout" one of the trim logic after the
-OpenROAD flow. The balance rows take the worst of the low level (50 uA
-weaker input, r = 0.7) and the high level (200 uA stronger input, r = 1.3),
-trimmed at 27 C, over the four corners (tt, ss_hot, ss_cold, ff_cold) and
-three mismatch samples at each.
+OpenROAD flow.
 
-================================  ================  ===============  ==================================  ===================
-Row                               Limit             tt               Worst (where)                       Source
-================================  ================  ===============  ==================================  ===================
-function_tt                       <= 2 %            0.30 %           0.30 %                              extracted
-function_corners                  <= 2 %            0.30 %           0.62 % (ss_cold)                    extracted
-imbalance                         <= 2 %            0.45 to 0.46 %   0.83 % (ss_cold, sample 1)          extracted
-imbalance_stretch (gates none)    <= 1 %            0.45 to 0.46 %   0.83 % (ss_cold, sample 1), met     extracted
-settling                          <= 5 us           1.33 to 1.35 us  4.50 us (ss_hot, sample 1)          extracted
-rejection                         >= 30 dB          44.8 to 56.6 dB  41.5 dB (ss_hot, sample 1)          extracted
-agc_overshoot                     <= 20 %           0.08 %           0.26 % (ss_hot)                     extracted
-noise at 5 MHz                    <= 5 pA/rtHz      4.46             4.85 (ff_cold)                      extracted, .noise
-hd3                               <= -40 dBc        -53.9 dBc        -51.5 dBc (ss_cold)                 extracted
-power at 3.3 V                    <= 40 mW          37.46 mW         37.46 mW                            extracted
-offset_before                     <= 18 mV                           6.98 mV (tt, sample 21 of 30)       extracted
-offset_after                      <= 1.5 mV                          1.00 mV (tt, sample 5 of 30)        extracted
-dac_step                          1.2 to 1.8 mV                      1.51 to 1.56 mV (30 samples)        extracted
-dac_dnl                           <= 0.5 LSB                         0.17 (tt, sample 5)                 extracted
-tia_stability                     >= 45 deg         86.2 deg         85.2 deg (ss_hot)                   extracted
-subtractor_stability              >= 45 deg         62.7 deg         60.4 deg (ff_cold)                  extracted
-cmfb_stability                    >= 45 deg         78.3 deg         75.5 deg (ff_cold)                  extracted
-integrator_stability              >= 45 deg         57.3 deg         55.6 deg (ff_cold)                  extracted
-startup                           <= 50 us          31.5 us          37.2 us (ss_hot)                    extracted
-model_agreement (low level)       <= 15 %           2.0 %            3.75 % (ss_hot)                     model, extracted
-logic_bench                       0 failures        0                0                                   RTL
-logic_reset                       0 unknowns        0                0                                   RTL
-logic_route                       0 violations      0                0                                   layout
-logic_setup                       >= 0 ns                            14.8 ns (slow corner, 5 % derate)   layout
-logic_hold                        >= 0 ns                            0.126 ns (fast corner, 5 % derate)  layout
-================================  ================  ===============  ==================================  ===================
+The balance rows (function_tt to agc_overshoot) drive both inputs with sin²
+photocurrent pulses 6 ns wide at the base, every 25 ns, peaking at 8.3 times
+the mean. Narrower pulses of the same mean leave more imbalance, because the
+loop then balances pulse tops that no longer scale with the mean. A triangle
+with a 0.5 ns rise and a 1 ns fall misses the 2 % limit at the high level at
+the slow corners, and the 1 % stretch row at tt (scratch runs of the whole
+channel, design notes). Each balance row takes the worse of two steps from
+r = 1, after trim at 27 C, over the four corners (tt, ss_hot, ss_cold,
+ff_cold) and three mismatch samples at each: the low level (50 uA weaker
+input) falling to r = 0.7 and the high level (200 uA stronger input) rising
+to r = 1.3.
 
-The offset rows run over 30 mismatch samples at tt only. The model and the
-transistors settle after each level's step as follows (nominal devices, the
-model bench in the same CI run):
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 26 12
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (where)
+     - Source
+   * - function_tt
+     - <= 2 %
+     - 0.30 %
+     - 0.30 %
+     - extracted
+   * - function_corners
+     - <= 2 %
+     - 0.30 %
+     - 0.62 % (ss_cold)
+     - extracted
+   * - imbalance
+     - <= 2 %
+     - 0.45 to 0.46 %
+     - 0.83 % (ss_cold, sample 1)
+     - extracted
+   * - imbalance_stretch (gates none)
+     - <= 1 %
+     - 0.45 to 0.46 %
+     - 0.83 % (ss_cold, sample 1), met
+     - extracted
+   * - settling, low level falling to r = 0.7 and high level rising to r = 1.3
+     - <= 5 us
+     - 1.33 to 1.35 us
+     - 4.50 us (ss_hot, sample 1)
+     - extracted
+   * - rejection
+     - >= 30 dB
+     - 44.8 to 56.6 dB
+     - 41.5 dB (ss_hot, sample 1)
+     - extracted
+   * - agc_overshoot
+     - <= 20 %
+     - 0.08 %
+     - 0.26 % (ss_hot)
+     - extracted
+   * - noise at 5 MHz, at balance (r = 1), low range, loop held at the Signal gain
+     - <= 5 pA/rtHz
+     - 4.46
+     - 4.85 (ff_cold)
+     - extracted, .noise
+   * - hd3
+     - <= -40 dBc
+     - -53.9 dBc
+     - -51.5 dBc (ss_cold)
+     - extracted
+   * - power at 3.3 V
+     - <= 40 mW
+     - 37.46 mW
+     - 37.46 mW
+     - extracted
+   * - offset_before
+     - <= 18 mV
+     -
+     - 6.98 mV (tt, sample 21 of 30)
+     - extracted
+   * - offset_after
+     - <= 1.5 mV
+     -
+     - 1.00 mV (tt, sample 5 of 30)
+     - extracted
+   * - dac_step
+     - 1.2 to 1.8 mV
+     -
+     - 1.51 to 1.56 mV (30 samples)
+     - extracted
+   * - dac_dnl
+     - <= 0.5 LSB
+     -
+     - 0.17 (tt, sample 5)
+     - extracted
+   * - tia_stability
+     - >= 45 deg
+     - 86.2 deg
+     - 85.2 deg (ss_hot)
+     - extracted
+   * - subtractor_stability
+     - >= 45 deg
+     - 62.7 deg
+     - 60.4 deg (ff_cold)
+     - extracted
+   * - cmfb_stability
+     - >= 45 deg
+     - 78.3 deg
+     - 75.5 deg (ff_cold)
+     - extracted
+   * - integrator_stability
+     - >= 45 deg
+     - 57.3 deg
+     - 55.6 deg (ff_cold)
+     - extracted
+   * - startup
+     - <= 50 us
+     - 31.5 us
+     - 37.2 us (ss_hot)
+     - extracted
+   * - model_agreement (low level)
+     - <= 15 %
+     - 2.0 %
+     - 3.75 % (ss_hot)
+     - model, extracted
+   * - logic_bench
+     - 0 failures
+     - 0
+     - 0
+     - RTL
+   * - logic_reset
+     - 0 unknowns
+     - 0
+     - 0
+     - RTL
+   * - logic_route
+     - 0 violations
+     - 0
+     - 0
+     - layout
+   * - logic_setup
+     - >= 0 ns
+     -
+     - 14.8 ns (slow corner, 5 % derate)
+     - layout
+   * - logic_hold
+     - >= 0 ns
+     -
+     - 0.126 ns (fast corner, 5 % derate)
+     - layout
+
+Away from balance the Reference gain rises with r. At r = 1.3 the noise
+exceeds the 5 pA/rtHz limit at tt and ff_cold in the low range, and at
+every corner in the high range (.noise on the schematic, design notes).
+
+The offset rows run over 30 mismatch samples at tt only.
+
+The model and the transistors settle after each level's step as follows
+(nominal devices, the model bench in the same CI run):
 
 ========  ==================  ==================  ==========  ==========
 Corner    Low level (us)      High level (us)     Low         High
@@ -220,15 +344,20 @@ ff_cold   0.925 / 0.950       0.675 / 0.750       2.7 %       11.1 %
 
 Each pair reads transistors / model.
 
-The model bench's steps last 4 us, so at ss_hot its transistor step is read
-against a gain that still moves (the balance bench, with 10 us, reads
-3.6 to 4.5 us there). On the high level the model settles faster, because
-it does not have the subtractor's output sink running short while the
-step's coupled offset drives DC through the sense resistors.
+On the high level's step the model misses the specification's 15 % at
+ss_hot (17.0 %) and ss_cold (20.9 %), the best figures after the three
+attempts recorded in the design notes. The locked row model_agreement reads
+the low level's step only, so ``signoff run`` does not judge this miss. On
+the high level the model settles faster, because it does not have the
+subtractor's output sink running short while the step's coupled offset
+drives DC through the sense resistors. The model bench's steps last 4 us,
+so at ss_hot its transistor step is read against a gain that still moves
+(the balance bench, with 10 us, reads 3.6 to 4.5 us there).
 
 Figures not met are listed in ``signoff/pending`` with their reasons: the
-project's aims for settling (4.50 us against 2.5 us), noise (4.85 against
-4.8 pA/rtHz) and the model on both levels (20.9 % against 10 %), the VGA's
+model on the high level's step (20.9 % against the specification's 15 %
+and the project's aim of 10 %), the project's aims for settling (4.50 us
+against 2.5 us) and noise (4.85 against 4.8 pA/rtHz), the VGA's
 pulse-domain shape (1.16 to 1.27 % against 0.5 %), its shape and top gain
 where the corner ranges cross, and the detector swing at ss_hot (87 mV
 against 100 mV). The balance bench in CI covers one step a level, and both

@@ -307,15 +307,15 @@ written out. Its findings and what was done about them:
      - the model row proved the easy case
      - The model bench runs both levels' steps on the model and the
        transistors at each corner, with the detector pair characterised at
-       each level's pulse top, and model_agreement takes the worse.
-       The model's VGA now loses top gain with the offset that its
-       coupling holds after a step (from a block run of the VGA alone).
-       The transistors still settle the high level up to about a quarter
-       slower than the model at ss_cold, because the subtractor's output
-       sink runs short while that offset's DC flows through Rs, which the
-       model does not have. model_agreement therefore keeps the low
-       level's step, and the worse of both levels is printed
-       (``settle_error_worst_pct``) for the model's aim, which stays in
+       each level's pulse top. The model's VGA now loses top gain with the
+       offset that its coupling holds after a step (from a block run of the
+       VGA alone). The transistors still settle the high level up to about
+       a quarter slower than the model at ss_cold, because the subtractor's
+       output sink runs short while that offset's DC flows through Rs,
+       which the model does not have. model_agreement therefore keeps the
+       low level's step, the worse of both levels is printed
+       (``settle_error_worst_pct``) for the model's aim, and the high
+       level's miss of the specification's 15 % stays in
        ``signoff/pending``.
      - model_agreement row and the stretch row model_agreement_aim
    * - W7

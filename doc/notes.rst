@@ -772,15 +772,27 @@ Model too fast after the high-level step
    ff_cold  1.025 / 1.050 us   0.800 / 0.750 us   2.4 %  6.7 %  6.7 %
    ======== ================== ================== ====== ====== ======
 
-   The subtractor's part is not in the model, so model_agreement misses 15 %
-   at ss_hot and ss_cold. A run of the VGA into the real subtractor, with an
-   ideal Reference held at the balance of zero offset, lost 9.0 % of the top
-   at tt (2.2 % on the VGA alone), and the model with that figure settled in
-   1.90 us against 1.175 us, because in the loop this loss fades as the
-   imbalance does. The model needs the subtractor's sink limit against both
-   the DC through Rs and the imbalance. Keeping the step's mean out of Rs in
-   the circuit (a faster servo in the VGA, or more sink current in the
-   subtractor) would also speed the high-level step itself.
+   The subtractor's part is not in the model, so the high level's step
+   misses 15 % at ss_hot and ss_cold. A run of the VGA into the real
+   subtractor, with an ideal Reference held at the balance of zero offset,
+   lost 9.0 % of the top at tt (2.2 % on the VGA alone), and the model with
+   that figure settled in 1.90 us against 1.175 us, because in the loop this
+   loss fades as the imbalance does, so it was not kept. The model needs the
+   subtractor's sink limit against both the DC through Rs and the imbalance.
+   Keeping the step's mean out of Rs in the circuit (a faster servo in the
+   VGA, or more sink current in the subtractor) would also speed the
+   high-level step itself.
+
+   The three attempts at the high level's step are the level's own detector
+   figures (19.6 % at tt), the VGA's top against its coupled offset (17.0 %
+   at ss_hot, 24.4 % at ss_cold) and the subtractor's loss of top as a fixed
+   figure (1.90 against 1.175 us at tt, not kept). With the model bench's
+   steps started at 1 us and the model stepped at 0.5 ns, the CI run of
+   commit 7468958 reads 14.3, 17.0, 20.9 and 11.1 % on the high level at tt,
+   ss_hot, ss_cold and ff_cold, which are the best figures so far. The
+   locked row model_agreement reads the low level's step only (3.75 % at
+   worst there), so signoff run does not judge the high level's miss, and it
+   is listed in ``signoff/pending`` (model_high_level).
 
 Detector levels read with the integrator held
    The first detector run read the lit levels in hold. det_s still crept by
@@ -1076,6 +1088,39 @@ Loop speed and high-level imbalance at ss_hot (review findings W3 and W4)
    and 1.23 % at ss_hot nominal and samples 1 and 2. agcint was left
    unchanged, because the repair belongs in the VGA's pulse-top range at
    3.0 V and the slow process.
+
+Pulse shape behind the balance figures
+   The balance bench drives sin² photocurrent pulses 6 ns wide at the base,
+   every 25 ns, peaking at 8.3 times the mean (``benches/include/pulses.inc``).
+   Scratch runs of the whole channel (detpair and agcint extracted, trimmed
+   at 27 C by trim_sar, the loop released near its balance point at the
+   final ratio, then a 3 % modulation common to both inputs and one on the
+   Signal input alone, read at 1, 2 and 5 MHz) compared that pulse with a
+   triangle of the same mean, 0.5 ns rise and 1 ns fall, which is what a
+   fast 5 pF photodiode gives for a short laser pulse. With the triangle
+   the high level misses the 2 % limit at ss_hot (r = 0.7) and at ss_cold
+   (r = 0.7 and 1.3), and the 1 % stretch row at tt on both ratios, while
+   the sin² pulse stays within 1 % in every case run (four corners, and two
+   mismatch samples at tt).
+   The frequency of the tone makes almost no difference. The cause is the
+   pulse top: with the triangle the loop settles where the small-signal
+   ratio of the two paths is off the input ratio, so it balances pulse tops
+   that no longer scale with the mean. The specification gives no pulse
+   shape, so the sin² pulse stays in the bench, and the README and the
+   datasheet name it beside the balance figures. These runs are not kept
+   in the project and were not repeated for this note.
+
+Noise away from balance
+   The noise bench holds the loop at the Signal gain, at balance (r = 1),
+   in the low range, where .noise on the schematic agrees with the noise
+   row. Away from balance the Reference gain rises with r, and with it the
+   Reference path's share of the output noise. Scratch .noise runs on the
+   schematic, held at the gain that balances r = 1.3, exceed 5 pA/rtHz at
+   tt and ff_cold in the low range and at every corner in the high range.
+   At r = 0.7 every corner run stays under it. The specification's row
+   names no ratio, so the row keeps its condition at balance, and the README
+   and the datasheet state it with the case that fails. These runs are not
+   kept in the project and were not repeated for this note.
 
 Crossings of the corner ranges
    make crossings runs each block's shortest bench (tia_loop, vga_bw,

@@ -40,12 +40,22 @@ on 2026-12-21 from a fresh clone of commit 7468958 under a path with
 capitals (`Projects/KernBalance`), with an empty HOME and `../shared` beside
 it, in 1393 s on 8 cores. The channel rows simulate detpair and agcint as
 their extracted layouts and the other blocks as schematics with estimated
-wire loads ("extracted" below). The balance rows take the worst of the low
-level (50 uA weaker input, r = 0.7, a step of 7.5 us) and the high level
-(200 uA stronger input, r = 1.3, a step of 10 us), each after trim at 27 C,
-with the settling read against a final value that has stopped moving and
-the tones read after the loop has settled. Margin is the distance from the
-worst figure to the limit. Every configuration ended with SIGNOFF PASS.
+wire loads ("extracted" below). Margin is the distance from the worst
+figure to the limit. Every configuration ended with SIGNOFF PASS.
+
+The balance rows (function_tt to agc_overshoot) drive both inputs with sin²
+photocurrent pulses 6 ns wide at the base, every 25 ns, peaking at 8.3 times
+the mean. Narrower pulses of the same mean leave more imbalance, because the
+loop then balances pulse tops that no longer scale with the mean. A triangle
+with a 0.5 ns rise and a 1 ns fall misses the 2 % limit at the high level at
+the slow corners, and the 1 % stretch row at tt (scratch runs of the whole
+channel, design notes). Each row takes the worse of two steps from r = 1,
+after trim at 27 C: the low level (50 uA weaker input) falling to r = 0.7,
+held 7.5 us, and the high level (200 uA stronger input) rising to r = 1.3,
+held 10 us. The settling is read against a final value that has stopped
+moving, and the tones after the loop has settled. The reverse steps (the
+low level rising to r = 1.3, the high level falling to r = 0.7) are not
+among these figures.
 
 | row | limit | tt | worst (where) | margin | source |
 |---|---|---|---|---|---|
@@ -53,10 +63,10 @@ worst figure to the limit. Every configuration ended with SIGNOFF PASS.
 | function_corners | <= 2 % | 0.30 % | 0.62 % (ss_cold) | 1.38 % | extracted |
 | imbalance, 3 mismatch samples a corner | <= 2 % | 0.45 to 0.46 % | 0.83 % (ss_cold, sample 1) | 1.17 % | extracted |
 | imbalance_stretch (gates nothing) | <= 1 % | 0.45 to 0.46 % | 0.83 % (ss_cold, sample 1), met | | extracted |
-| settling | <= 5 us | 1.33 to 1.35 us | 4.50 us (ss_hot, sample 1) | 0.50 us | extracted |
+| settling, low level falling to r = 0.7 and high level rising to r = 1.3 | <= 5 us | 1.33 to 1.35 us | 4.50 us (ss_hot, sample 1) | 0.50 us | extracted |
 | rejection | >= 30 dB | 44.8 to 56.6 dB | 41.5 dB (ss_hot, sample 1) | 11.5 dB | extracted |
 | agc_overshoot | <= 20 % | 0.08 % | 0.26 % (ss_hot) | 19.7 % | extracted |
-| noise | <= 5 pA/rtHz | 4.46 | 4.85 (ff_cold) | 0.15 | extracted, .noise |
+| noise at 5 MHz, at balance (r = 1), low range, loop held at the Signal gain | <= 5 pA/rtHz | 4.46 | 4.85 (ff_cold) | 0.15 | extracted, .noise |
 | hd3 | <= -40 dBc | -53.9 dBc | -51.5 dBc (ss_cold) | 11.5 dB | extracted |
 | power | <= 40 mW | 37.46 mW | 37.46 mW (tt) | 2.54 mW | extracted |
 | offset_before, detector offset before trim | <= 18 mV | | 6.98 mV (tt, sample 21 of 30) | 11.02 mV | extracted |
@@ -69,11 +79,16 @@ worst figure to the limit. Every configuration ended with SIGNOFF PASS.
 | integrator_stability | >= 45 deg | 57.3 deg | 55.6 deg (ff_cold) | 10.6 deg | extracted |
 | startup | <= 50 us | 31.5 us | 37.2 us (ss_hot) | 12.8 us | extracted |
 | model_agreement, model against transistors on the low level's settling | <= 15 % | 2.0 % | 3.75 % (ss_hot) | 11.25 % | model, extracted |
+| model against transistors on the high level's settling (no locked row reads it) | <= 15 % | 14.3 % | 20.9 % (ss_cold) and 17.0 % (ss_hot), missed, the best after three attempts | -5.9 % | model, extracted |
 | logic_bench, failures of the trim testbench | 0 | 0 | 0 | | RTL, Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | 0 | | RTL, Icarus |
 | logic_route, violations after routing | 0 | 0 | 0 | | layout, OpenROAD |
 | logic_setup, worst setup slack (slow and fast, 5 % derate) | >= 0 ns | | 14.8 ns | 14.8 ns | layout, OpenROAD |
 | logic_hold, worst hold slack (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | layout, OpenROAD |
+
+Away from balance the Reference gain rises with r. At r = 1.3 the noise
+exceeds the 5 pA/rtHz limit at tt and ff_cold in the low range, and at
+every corner in the high range (.noise on the schematic, design notes).
 
 The offset rows run over 30 mismatch samples at tt only, so they have no
 nominal figure. The project's own aims are stretch rows in the channel's
@@ -82,7 +97,7 @@ and each one missed is listed in `signoff/pending`:
 
 | aim | bound | worst (where) | met |
 |---|---|---|---|
-| settling_aim, settling over the corners and samples | <= 2.5 us | 4.50 us (ss_hot, sample 1); 2.63 us at ss_cold, 1.35 us at tt | no |
+| settling_aim, the settling row's two steps over the corners and samples | <= 2.5 us | 4.50 us (ss_hot, sample 1); 2.63 us at ss_cold, 1.35 us at tt | no |
 | noise_aim | <= 4.8 pA/rtHz | 4.85 (ff_cold) | no |
 | signal_band_aim, loss of a 5 MHz Signal-only tone to the running loop | within 1 % | 0.97 % (ss_hot) | yes |
 | model_agreement_aim, the worse of both levels' steps | <= 10 % | 20.9 % (ss_cold, high level) | no |
@@ -107,8 +122,8 @@ both layout and schematic, which LVS passes and the model's settling row
 catches.
 
 The channel balances to well inside the 2 % limit at every corner and
-mismatch sample, and now meets the 1 % stretch row everywhere, because the
-balance bench reads its tones after the loop has settled. The slow case is
+mismatch sample, and meets the 1 % stretch row everywhere with these pulses,
+with its tones read after the loop has settled. The slow case is
 the high level at ss_hot: after the Signal input rises by 30 %, the Signal
 VGA compresses its pulse top at 3.0 V while its input coupling holds the
 step's mean, and the loop settles in 3.6 to 4.5 us there against the
