@@ -3,8 +3,8 @@ kernbalance datasheet
 
 kernbalance is one channel of an autobalanced differential photocurrent
 readout for stimulated Raman microscopy, on IHP SG13G2 with the 3.3 V
-sg13_hv devices. It takes the Signal and Reference photodiode currents, 40
-MHz trains of short laser pulses of 50 to 200 uA mean, and hands their
+sg13_hv devices. It takes the Signal and Reference photodiode currents,
+40 MHz trains of short laser pulses of 50 to 200 uA mean, and hands their
 balanced difference to a lock-in demodulator. Its balance figures are given
 for sin² photocurrent pulses 6 ns wide at the base, every 25 ns, peaking at
 8.3 times the mean. An AGC loop keeps both paths at the same pulse amplitude

@@ -788,7 +788,8 @@ Model too fast after the high-level step
    at ss_hot, 24.4 % at ss_cold) and the subtractor's loss of top as a fixed
    figure (1.90 against 1.175 us at tt, not kept). With the model bench's
    steps started at 1 us and the model stepped at 0.5 ns, the CI run of
-   commit 7468958 reads 14.3, 17.0, 20.9 and 11.1 % on the high level at tt,
+   commit 7468958 (model against the channel with detpair and agcint
+   extracted) reads 14.3, 17.0, 20.9 and 11.1 % on the high level at tt,
    ss_hot, ss_cold and ff_cold, which are the best figures so far. The
    locked row model_agreement reads the low level's step only (3.75 % at
    worst there), so signoff run does not judge the high level's miss, and it
@@ -1101,9 +1102,8 @@ Pulse shape behind the balance figures
    the high level misses the 2 % limit at ss_hot (r = 0.7) and at ss_cold
    (r = 0.7 and 1.3), and the 1 % stretch row at tt on both ratios, while
    the sin² pulse stays within 1 % in every case run (four corners, and two
-   mismatch samples at tt).
-   The frequency of the tone makes almost no difference. The cause is the
-   pulse top: with the triangle the loop settles where the small-signal
+   mismatch samples at tt). The frequency of the tone makes almost no
+   difference. The cause is the pulse top: with the triangle the loop settles where the small-signal
    ratio of the two paths is off the input ratio, so it balances pulse tops
    that no longer scale with the mean. The specification gives no pulse
    shape, so the sin² pulse stays in the bench, and the README and the
